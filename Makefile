@@ -1,0 +1,66 @@
+# ==============================================================================
+# Makefile                   kaitune set-up, build, tests and sign-off
+# ==============================================================================
+
+PYTHON       ?= python3
+VENV         := .venv
+PY           := $(VENV)/bin/python
+export PDK_ROOT ?= /opt/pdk
+export PDK      := ihp-sg13g2
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+CELLS    := vco
+NETLISTS := $(CELLS:%=netlist/%.spice)
+LAYOUTS  := $(CELLS:%=build/gds/%.gds)
+
+.PHONY: run test venv netlists layouts views signoff clean
+
+# ------------------------------------------------------------------------------
+# Main targets
+# ------------------------------------------------------------------------------
+
+run: venv netlists layouts
+	$(PY) -m kaitune run
+
+test: venv
+	$(PY) -m pytest tests
+
+signoff: netlists layouts
+	signoff run signoff/pll.toml
+
+# ------------------------------------------------------------------------------
+# Virtual environment
+# ------------------------------------------------------------------------------
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt requirements-lock.txt
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt -c requirements-lock.txt
+	touch $@
+
+# ------------------------------------------------------------------------------
+# Views
+# ------------------------------------------------------------------------------
+
+netlists: $(NETLISTS)
+
+netlist/%.spice: kaitune/cells/%.py kaitune/records/%.toml kaitune/cells/__init__.py | venv
+	$(PY) -m kaitune build $*
+
+layouts: $(LAYOUTS)
+
+build/gds/%.gds: kaitune/layout/%.py kaitune/layout/kit.py kaitune/records/%.toml
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r kaitune/layout/$*.py -rd out=$@
+
+# Every view from source, whatever is on disk
+views: venv
+	$(PY) -m kaitune build $(CELLS)
+	mkdir -p build/gds
+	for cell in $(CELLS); do \
+	  KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r kaitune/layout/$$cell.py -rd out=build/gds/$$cell.gds || exit 1; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,46 @@
+* tune: eight bands at vctrl 0.3 V and 0.9 V
+.param vc=0.3 b0=0 b1=0 b2=0
+vdd vdd 0 pwl(0 0 1n {vdd})
+vctrl vctrl 0 {vc}
+vb0 band0 0 {b0*vdd}
+vb1 band1 0 {b1*vdd}
+vb2 band2 0 {b2*vdd}
+xdut vdd 0 vctrl band0 band1 band2 out outb vco
+cout out 0 50f
+coutb outb 0 50f
+
+.control
+set num_threads=1
+let code = 0
+foreach b2 0 1
+  foreach b1 0 1
+    foreach b0 0 1
+      foreach level _lo _hi
+        if $level eq _lo
+          alterparam vc = 0.3
+        else
+          alterparam vc = 0.9
+        end
+        alterparam b0 = $b0
+        alterparam b1 = $b1
+        alterparam b2 = $b2
+        reset
+        tran 5p 30n 0 10p
+
+        * ten periods after 10 ns, crossings at half the settled supply
+        let half = v(vdd)[length(v(vdd)) - 1] / 2
+        let mid = v(out) - half
+        meas tran period trig mid val=0 rise=1 td=10n targ mid val=0 rise=11 td=10n
+        meas tran supply avg i(vdd) from=10n to=30n
+        let ghz = 10 / period / 1e9
+        let ma = -supply * 1e3
+        echo "band$&code$level = $&ghz"
+        echo "idd$&code$level = $&ma"
+        destroy all
+      end
+      let code = code + 1
+    end
+  end
+end
+.endc
+.end

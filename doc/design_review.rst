@@ -1,0 +1,168 @@
+=====================
+kaitune design review
+=====================
+
+1. Findings on the plan
+=======================
+
+The plan was reviewed before design work began, and ten findings (R1 to R10) changed it. The table below names each finding with its failing case, its severity, the fix taken into the plan and the test or run that covers it. Where the covering part is not built yet, the release step of the plan that adds it is named, and the part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A synchronous divide-by-8 needs about 0.92 ns for its carry path at slow_hot against a 0.83 ns period, so the loop runs away during acquisition.
+     - high
+     - Ripple of toggle flip-flops, and a rule that the divider's highest frequency at slow_hot on vvdd exceeds the top band at vctrl = vdd.
+     - ``divider`` bench at every corner and ``lock`` at slow_hot (step 5 and step 6, not built yet).
+   * - R2
+     - With a single supply the sleeping logic current (under 10 uA) cannot be told apart from the VCO's 2 mA on the extracted top.
+     - high
+     - A ``vdd_logic`` port that feeds only the headers.
+     - ``sleep`` printing i(vdd_logic) on the extracted top (step 9, not built yet).
+   * - R3
+     - The gated domain leaks about 2 uA at fast_hot with no header at all, so a thin, undersized header cannot break the 10 uA row.
+     - high
+     - Figure taken in the settled gated state. The fault's entry against the row is listed as a miss, and a second entry checks the project's own 0.3 uA bound.
+     - ``sleep`` at fast_hot with a wire, the thick header and the thin header (step 9, not built yet).
+   * - R4
+     - Loop benches from power-up at four corners came to about 560 core-minutes against 120.
+     - high
+     - Only ``lock`` starts from power-up, loop benches stop early, every bench sets ``minutes`` and costs are kept per bench.
+     - ``doc/budget.rst``, which records the measured cost of each bench and check as it lands (this step: ``tune``, DRC, LVS and extraction of ``vco``).
+   * - R5
+     - A replica-matched charge pump gives 1.8 uA at vctrl = 5 mV at slow_hot, so the loop barely starts from a discharged filter.
+     - high
+     - vctrl is precharged to mid-range while resetb is low.
+     - ``cp`` sweep printing Iup near 0 V (step 2) and ``lock`` from power-up at slow_hot (step 6), not built yet.
+   * - R6
+     - A resynch or wake during the three steps of sleep entry matched no state's exit, so the loop slept for good.
+     - high
+     - wake is a level sampled in every state, resynch sets a sticky flag, and a request during entry turns back to waking.
+     - The controller's digital test over every placement from k-2 to k+4 (step 8, not built yet).
+   * - R7
+     - With the reference stopped while locked, vctrl falls to the band floor while lock stays high.
+     - medium
+     - Lock cleared when the detector deasserts, and a VCO-clocked watchdog after 32 periods without a reference edge.
+     - The controller's digital test with the reference stopped for 1 us (step 8, not built yet).
+   * - R8
+     - A divider released from 000 restarts 180 degrees out of phase, and relock takes about 0.9 us against 1 us.
+     - medium
+     - Reset released through a two-flop synchroniser on the VCO clock, from a state whose first edge comes eight VCO periods later.
+     - ``relock`` from the gated state, printing the phase error at the first compare (step 9, not built yet).
+   * - R9
+     - The droop budget rested on leakage figures that the kit does not give, and a longer lv nmos leaks more.
+     - medium
+     - A per-contributor budget of 10 nA, idle-branch nodes held at vctrl, thin-oxide gate area on vctrl at most 4 um2, thick-oxide precharge switch.
+     - ``droop`` printing each contributor (step 10, not built yet). The VCO keeps its thin-oxide gate area on vctrl within its share, as section 2 of the datasheet gives.
+   * - R10
+     - The first plan's steps held two to four issues of work each.
+     - medium
+     - Thirteen steps, each sized from measured bench times.
+     - The wall time of each step against the plan, kept outside this repository.
+
+2. Cases from the second review
+===============================
+
+A second reading of the plan and the specification gave five cases (S1 to S5). Each was worked through by reading and hand calculation. None of the parts that they concern is built yet, so none could be simulated at block level in this step. Each rule below is now part of the description of its part in ``doc/plan_changes.rst``, and each case stands in ``signoff/pending`` under the project's own key until its part and covering run land.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A second resynch pulse in acquire sets the request flag again after its entry to waking cleared it. locked may only be left with no request pending, so the loop never sleeps again until resetb.
+     - high
+     - The flag is set on the rising edge of resynch only and cleared on every entry to acquire. A request that arrives in acquire or locked restarts acquire.
+     - The controller's digital test with a second pulse in acquire and one long pulse across waking (step 8, not built yet).
+   * - S2
+     - locked has no way back to acquire. After a lost reference or any deassertion of the detector, wake falling gates the loop at the wrong frequency with lock low.
+     - high
+     - locked returns to acquire when the detector deasserts or the watchdog trips, and entering is reached only with lock asserted.
+     - The controller's digital test with the reference stopped in locked and wake falling before relock (step 8, not built yet).
+   * - S3
+     - Sleep has no time limit. At 10 nA on 26 pF vctrl moves 0.38 mV/us, so after 100 us the output is 1.6 to 3.2 % off while lock stays high.
+     - medium
+     - The controller counts reference periods in sleep and starts a relock of its own after 1024 periods (6.83 us), which leaves lock asserted.
+     - The controller's digital test with sleep held for longer than 1024 periods (step 8, not built yet).
+   * - S4
+     - Precharge stops when resetb is released. C1 charges through R with 148 ns, so a short ramp or resetb pulse leaves vctrl near 0.08 V after charge sharing, where the charge pump is starved.
+     - high
+     - The precharge drives the C1 node as well as vctrl, so no RC wait remains, and is held for a count of reference periods after resetb is released (expected 32, set from a transient of the drawn switches). ``lock`` runs with a 10 ns supply ramp.
+     - ``lock`` at slow_hot with a 10 ns ramp (step 6), and the ``lpf`` precharge transient (step 3), not built yet.
+   * - S5
+     - The relock bench starts at the calibrated vctrl with vvdd near vdd, so it hides the droop that relocking must remove and the recharge of vvdd.
+     - medium
+     - ``relock`` starts from the settled gated state, with vvdd collapsed and the filter nodes offset by +10 mV and by -10 mV.
+     - ``relock`` at both signs of offset (step 9, not built yet).
+
+3. Review of the changes
+========================
+
+The changes of section 2 were written into ``doc/plan_changes.rst`` and given, with the specification and the plan alone, to a fresh review. It worked event sequences through the state table and ran short ngspice transients of the precharge with kit switches and rppd at tt and slow_hot. Its nine findings (P1 to P9) are listed below with the change that each made to ``doc/plan_changes.rst``. Its cases that closed without a fault were a long resynch pulse, a request or wake at each step of entering, a wake pulse in sleep, the timer arithmetic, the lock budget sum, the ramp length and resetb in sleep.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - A resynch pulse of 2 ns between two reference edges is never sampled by a two-flop synchroniser, so no request is made, and a pulse while the reference is stopped is always lost.
+     - high
+     - A capture flop clocked by resynch itself sets the request, which is synchronised into the reference domain and cleared by handshake on entry to acquire.
+     - The controller's digital test with a 2 ns pulse between reference edges and a pulse while the reference is stopped (step 8, not built yet).
+   * - P2
+     - A thick-oxide precharge switch passing 0.6 V has 0.5 to 0.7 MOhm for 10 um, so after 853 ns C1 reached only 0.34 V at slow_hot in the review's transient.
+     - medium
+     - C1 is precharged directly, through thin-oxide T-switches whose middle node is held at vctrl while off, and the count is set from a transient of the drawn switches.
+     - The ``lpf`` precharge transient at tt and slow_hot (step 3, not built yet).
+   * - P3
+     - A precharge of 853 ns in every lock run and two relock runs per corner brought the CI estimate to about 160 core-minutes against 120.
+     - medium
+     - Precharge shortened to about 32 periods by P2, and one relock run per corner with the sign of offset that ``droop`` prints.
+     - ``doc/budget.rst`` as the loop benches land (steps 6 and 9).
+   * - P4
+     - Clearing lock on every entry to acquire made lock drop for 0.5 to 0.8 us in every timer relock, about 9 % of the time.
+     - medium
+     - lock is one register, held through timer relocks and cleared only by resetb, a resynch request, the watchdog and the detector deasserting.
+     - The controller's digital test over two timer periods with wake low (step 8, not built yet).
+   * - P5
+     - The sleep timer wakes the loop at 6.83 us, so the 20 us long form of ``sleep`` never reaches a settled vvdd.
+     - medium
+     - The long form, a study outside CI, uses a ``power`` netlist with the timer disabled; the signed figure comes from the gated operating point.
+     - The ``sleep`` long form (step 9, not built yet).
+   * - P6
+     - The watchdog's trip is true only while no reference edge arrives, so a controller clocked by the reference never sees it, and a reference lost in sleep woke nothing when it returned.
+     - medium
+     - A sticky trip flag, cleared on entry to acquire, that sends locked, entering and sleep to acquire or waking.
+     - The controller's digital test with the reference stopped for 1 us in locked and in sleep (step 8, not built yet).
+   * - P7
+     - A request arriving in acquire made lock rise for one reference period before the controller returned to acquire.
+     - low
+     - With a request pending when the detector asserts, the flag is cleared, the detector restarts and the controller stays in acquire.
+     - The controller's digital test with a pulse during acquire (step 8, not built yet).
+   * - P8
+     - The changes left open whether lock falls on entry to waking or to acquire, so the digital test had no single expected trace.
+     - low
+     - lock is defined as one register with listed set and clear events (P4).
+     - The controller's digital test (step 8, not built yet).
+   * - P9
+     - With resetb released at the end of the ramp, vctrl starts at 0 V, outside the lock bench's runaway window, so the run would stop at once.
+     - low
+     - The runaway window is armed when precharge ends.
+     - ``lock`` (step 6, not built yet).

@@ -1,0 +1,65 @@
+# ==============================================================================
+# kaitune/__main__.py        Command line of the flow
+# ==============================================================================
+
+import argparse
+import sys
+from pathlib import Path
+
+from kaitune import bench, cells, tune
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build" / "runs"
+
+
+def build(arguments):
+    for cell in arguments.cells or cells.CELLS:
+        print(f"wrote {cells.write(cell).relative_to(ROOT)}")
+    return 0
+
+
+def tune_bench(corner, netlist, folder):
+    deck = (ROOT / "benches" / "tune.sp").read_text()
+    expect = [f"band{code}{level}" for code in range(tune.BANDS) for level in ("_lo", "_hi")]
+    values = bench.run(deck, corner, folder, netlists=[netlist], expect=expect)
+    return values, tune.figures(values)
+
+
+def show_tune(corner, values, figures):
+    print(f"tune at {corner}")
+    print(f"  {'band':>4}  {'f(0.3 V) GHz':>12}  {'f(0.9 V) GHz':>12}  {'KVCO GHz/V':>10}  {'Idd mA':>7}")
+    for code in range(tune.BANDS):
+        low, high = values[f"band{code}_lo"], values[f"band{code}_hi"]
+        kvco = (high - low) / (tune.VCTRL_HIGH - tune.VCTRL_LOW)
+        supply = values.get(f"idd{code}_hi", float("nan"))
+        print(f"  {code:>4}  {low:>12.4f}  {high:>12.4f}  {kvco:>10.3f}  {supply:>7.3f}")
+    for name, value in figures.items():
+        print(f"  tune.{name} = {value:.4g}")
+
+
+def run(arguments):
+    netlist = ROOT / "netlist" / "vco.spice"
+    values, figures = tune_bench(arguments.corner, netlist, BUILD / f"tune_{arguments.corner}")
+    show_tune(arguments.corner, values, figures)
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="kaitune")
+    commands = parser.add_subparsers(dest="command", required=True)
+    command = commands.add_parser("build", help="write the netlists of the cells")
+    command.add_argument("cells", nargs="*")
+    command.set_defaults(action=build)
+    command = commands.add_parser("run", help="short benches of the default design")
+    command.add_argument("--corner", default="tt")
+    command.set_defaults(action=run)
+    arguments = parser.parse_args(argv)
+    try:
+        return arguments.action(arguments)
+    except (bench.BenchError, ValueError, KeyError) as error:
+        print(f"kaitune: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,88 @@
+# ==============================================================================
+# kaitune/tune.py            Band coverage of the VCO tuning curves
+# ==============================================================================
+
+import math
+import os
+import sys
+from pathlib import Path
+
+BANDS = 8
+VCTRL_LOW = 0.3
+VCTRL_HIGH = 0.9
+TARGET = (1.0e9, 1.4e9)
+
+
+def _frequency(value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ValueError(f"frequency {value!r} is not a number")
+    if not math.isfinite(value) or value <= 0:
+        raise ValueError(f"frequency {value!r} is not a positive finite number")
+    return float(value)
+
+
+def cover_pct(bands, low=TARGET[0], high=TARGET[1]):
+    """Share of low..high covered by the union of the bands' intervals, in percent."""
+    if not bands:
+        raise ValueError("no bands given")
+    intervals = []
+    for band in bands:
+        if len(band) != 2:
+            raise ValueError(f"band {band!r} needs exactly two frequencies")
+        first, second = (_frequency(value) for value in band)
+        intervals.append((min(first, second), max(first, second)))
+    intervals.sort()
+
+    covered = 0.0
+    reach = low
+    for start, stop in intervals:
+        start, stop = max(start, reach), min(stop, high)
+        if stop > start:
+            covered += stop - start
+            reach = stop
+    return 100.0 * covered / (high - low)
+
+
+def band_frequencies(values):
+    """[(f at 0.3 V, f at 0.9 V)] for every band code, from the tune bench's figures in GHz."""
+    bands = []
+    for code in range(BANDS):
+        names = (f"band{code}_lo", f"band{code}_hi")
+        missing = [name for name in names if name not in values]
+        if missing:
+            raise ValueError(f"tune bench printed no {', '.join(missing)}")
+        bands.append(tuple(_frequency(values[name]) * 1e9 for name in names))
+    return bands
+
+
+def figures(values):
+    bands = band_frequencies(values)
+    kvco = [(high - low) / (VCTRL_HIGH - VCTRL_LOW) / 1e9 for low, high in bands]
+    return {"cover_pct": cover_pct(bands), "kvco_min_ghz_v": min(kvco), "kvco_max_ghz_v": max(kvco)}
+
+
+# ------------------------------------------------------------------------------
+# Post step of the tune bench
+# ------------------------------------------------------------------------------
+
+def main(arguments):
+    from kaitune import bench
+
+    folder = Path(arguments[0] if arguments else os.environ.get("SIGNOFF_DIR", "."))
+    log = folder / "run.log"
+    if not log.is_file():
+        print(f"tune: no run.log in {folder}", file=sys.stderr)
+        return 1
+    try:
+        values = bench.parse(log.read_text(errors="replace"), folder)
+        result = figures(values)
+    except (bench.BenchError, ValueError) as error:
+        print(f"tune: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

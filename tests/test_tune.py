@@ -1,0 +1,106 @@
+# ==============================================================================
+# tests/test_tune.py         Band coverage computation
+# ==============================================================================
+
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from kaitune import tune
+
+GHZ = 1e9
+MHZ = 1e6
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def test_gap_of_one_megahertz():
+    bands = [(0.9 * GHZ, 1.2 * GHZ), (1.2 * GHZ + 1 * MHZ, 1.5 * GHZ)]
+    assert tune.cover_pct(bands) == pytest.approx(99.75)
+    assert tune.cover_pct(bands) < 100
+
+
+def test_just_covering():
+    bands = [(0.9 * GHZ, 1.2 * GHZ), (1.2 * GHZ, 1.5 * GHZ)]
+    assert tune.cover_pct(bands) == pytest.approx(100)
+
+
+def test_band_edges_in_both_orders():
+    rising = [(0.9 * GHZ, 1.25 * GHZ), (1.2 * GHZ, 1.45 * GHZ)]
+    falling = [(1.25 * GHZ, 0.9 * GHZ), (1.45 * GHZ, 1.2 * GHZ)]
+    assert tune.cover_pct(rising) == tune.cover_pct(falling) == pytest.approx(100)
+
+
+def test_bands_listed_in_both_orders():
+    bands = [(0.9 * GHZ, 1.1 * GHZ), (1.15 * GHZ, 1.3 * GHZ), (1.3 * GHZ, 1.5 * GHZ)]
+    assert tune.cover_pct(bands) == tune.cover_pct(bands[::-1]) == pytest.approx(87.5)
+
+
+def test_overlapping_bands():
+    bands = [(1.0 * GHZ, 1.3 * GHZ), (1.1 * GHZ, 1.2 * GHZ), (1.25 * GHZ, 1.35 * GHZ)]
+    assert tune.cover_pct(bands) == pytest.approx(87.5)
+
+
+def test_disjoint_bands():
+    bands = [(0.5 * GHZ, 0.8 * GHZ), (1.05 * GHZ, 1.15 * GHZ), (1.3 * GHZ, 2.0 * GHZ)]
+    assert tune.cover_pct(bands) == pytest.approx(50)
+
+
+def test_bands_outside_the_target():
+    assert tune.cover_pct([(0.5 * GHZ, 0.9 * GHZ), (1.5 * GHZ, 2 * GHZ)]) == 0
+
+
+@pytest.mark.parametrize("band", [(None, 1.2 * GHZ), ("1.1e9", 1.2 * GHZ), (float("nan"), 1.2 * GHZ),
+                                  (-1.0, 1.2 * GHZ), (1.1 * GHZ,), (True, 1.2 * GHZ)])
+def test_garbled_frequency(band):
+    with pytest.raises(ValueError):
+        tune.cover_pct([(0.9 * GHZ, 1.2 * GHZ), band])
+
+
+def test_no_bands():
+    with pytest.raises(ValueError):
+        tune.cover_pct([])
+
+
+def values(**changes):
+    table = {}
+    for code in range(8):
+        table[f"band{code}_lo"] = 0.8 + 0.1 * code
+        table[f"band{code}_hi"] = 1.2 + 0.1 * code
+    table.update(changes)
+    return table
+
+
+def test_figures_from_bench_values():
+    result = tune.figures(values())
+    assert result["cover_pct"] == pytest.approx(100)
+    assert result["kvco_min_ghz_v"] == pytest.approx(0.4 / 0.6)
+
+
+def test_missing_band_figure():
+    table = values()
+    del table["band5_hi"]
+    with pytest.raises(ValueError, match="band5_hi"):
+        tune.figures(table)
+
+
+def post(folder):
+    return subprocess.run([sys.executable, "-m", "kaitune.tune", str(folder)], cwd=ROOT,
+                          capture_output=True, text=True)
+
+
+def test_post_step_prints_coverage(tmp_path):
+    (tmp_path / "run.log").write_text("".join(f"{name} = {value}\n" for name, value in values().items()))
+    result = post(tmp_path)
+    assert result.returncode == 0
+    assert "cover_pct = 100" in result.stdout
+
+
+def test_post_step_fails_on_garbled_log(tmp_path):
+    (tmp_path / "run.log").write_text("band0_lo = 0.8\nband0_hi = \n")
+    assert post(tmp_path).returncode != 0
+
+
+def test_post_step_fails_without_log(tmp_path):
+    assert post(tmp_path).returncode != 0

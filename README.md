@@ -1,0 +1,41 @@
+# kaitune
+
+kaitune is a Python sizing tool for charge-pump PLLs on the IHP SG13G2 1.2 V CMOS process. It sizes the loop, generates every netlist with Hdl21 and every layout with klayout.db on the kit's SG13_dev PCells, and characterises the result in batch ngspice at every corner of the specification. The figures it scores are the ones that decide a clock PLL: KVCO in transient, charge-pump up/down mismatch over the control range, and leakage on the filter node while half of the loop sleeps.
+
+The tool is proved on one design, the power-gated 1.2 GHz loop after "Power Efficient, Low Noise 2-5 GHz Phase Locked Loop". The first block built is the VCO.
+
+## 1. Set-up and use
+
+Two commands do all set-up on a fresh machine with the kit in `$PDK_ROOT` (default `/opt/pdk`).
+
+| Command     | What it does                                                                                 |
+|-------------|----------------------------------------------------------------------------------------------|
+| `make run`  | creates the venv in `.venv`, builds the default design's netlists and layouts, runs the short benches at tt and prints the figures |
+| `make test` | creates the venv if needed and runs the tests with pytest                                   |
+
+Other targets are `make netlists`, `make layouts` (GDS into `build/gds`, never committed) and `make signoff`.
+
+The venv holds hdl21, ihp-hdl21, numpy, scipy, optuna and pytest at the versions pinned in `requirements.txt` and `requirements-lock.txt`. Every ngspice run has its own folder under `build/runs`, one thread and a fixed seed, and a failed run, an ngspice error or a missing measure is an error.
+
+## 2. Sign-off
+
+The project needs the `signoff` command, which is installed on the machine and is not part of this repository. `signoff run signoff/pll.toml` runs DRC, LVS and extraction on every cell and every bench of the specification on the extracted netlists at all four corners. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason.
+
+The specification is `signoff/pll.limits.toml`, an unchanged copy of the locked file. `signoff/pll.toml` includes it and holds the cells, benches and faults.
+
+## 3. Repository
+
+The repository is laid out by design view.
+
+| Folder             | Contents                                                          |
+|--------------------|-------------------------------------------------------------------|
+| `kaitune/`         | the package: benches, coverage, generators and layout scripts     |
+| `kaitune/records/` | one sizing record per cell, read by its netlist and layout generators |
+| `netlist/`         | generated SPICE of every cell, committed with its generator's name |
+| `benches/`         | ngspice decks with their control scripts                          |
+| `signoff/`         | `pll.toml`, the copied `pll.limits.toml`, `pending`               |
+| `doc/`             | datasheet, budget and design review table                         |
+| `tests/`           | unit tests, `cases/` written here, `fixtures/` taken from elsewhere, `faults/` patches |
+| `.ci/run`          | installs, builds every netlist and layout, runs `make test` and `signoff run` |
+
+Hdl21 7.0.0 installed from PyPI, so the generators use it and no plain-netlist fallback is needed.
