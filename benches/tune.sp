@@ -15,24 +15,25 @@ let code = 0
 foreach b2 0 1
   foreach b1 0 1
     foreach b0 0 1
-      foreach level _lo _hi
-        if $level eq _lo
-          alterparam vc = 0.3
+      foreach vc 0.3 0.9
+        if $vc < 0.6
+          set level = _lo
         else
-          alterparam vc = 0.9
+          set level = _hi
         end
+        alterparam vc = $vc
         alterparam b0 = $b0
         alterparam b1 = $b1
         alterparam b2 = $b2
         reset
         tran 5p 30n 0 10p
 
-        * ten periods after 10 ns, crossings at half the settled supply
+        * five periods after 10 ns, crossings at half the settled supply
         let half = v(vdd)[length(v(vdd)) - 1] / 2
         let mid = v(out) - half
-        meas tran period trig mid val=0 rise=1 td=10n targ mid val=0 rise=11 td=10n
+        meas tran period trig mid val=0 rise=1 td=10n targ mid val=0 rise=6 td=10n
         meas tran supply avg i(vdd) from=10n to=30n
-        let ghz = 10 / period / 1e9
+        let ghz = 5 / period / 1e9
         let ma = -supply * 1e3
         echo "band$&code$level = $&ghz"
         echo "idd$&code$level = $&ma"

@@ -1,0 +1,45 @@
+# ==============================================================================
+# tests/test_cells.py        Generated netlists and the project's netlist rules
+# ==============================================================================
+
+import re
+from pathlib import Path
+
+import pytest
+
+from kaitune import cells, checks, netlist, records
+
+ROOT = Path(__file__).resolve().parent.parent
+IDEAL = re.compile(r"^[rclviefghb]\w*\s", re.IGNORECASE)
+
+
+@pytest.mark.parametrize("cell", cells.CELLS)
+def test_committed_netlist_is_generated(cell):
+    assert (ROOT / "netlist" / f"{cell}.spice").read_text() == cells.netlist_text(cell)
+
+
+@pytest.mark.parametrize("cell", cells.CELLS)
+def test_netlist_holds_kit_devices_only(cell):
+    text = (ROOT / "netlist" / f"{cell}.spice").read_text()
+    parsed = netlist.read(text)
+    for subcircuit in parsed.values():
+        assert not [card for card in subcircuit.cards if IDEAL.match(card)], subcircuit.name
+        for instance in subcircuit.instances:
+            if instance.cell in parsed:
+                assert "m" not in instance.params, f"m= on {subcircuit.name}.{instance.name}"
+    assert netlist.flatten(parsed, cell)
+
+
+@pytest.mark.parametrize("cell", cells.CELLS)
+def test_record_sizes_reach_the_netlist(cell):
+    parsed = netlist.read((ROOT / "netlist" / f"{cell}.spice").read_text())
+    record = records.load(cell)
+    for device in netlist.flatten(parsed, cell):
+        size = record[device.owner][device.name.split(".")[-1][1:]]
+        assert netlist.number(device.params["w"]) == pytest.approx(size["w"] * 1e-6)
+        assert netlist.number(device.params["l"]) == pytest.approx(size["l"] * 1e-6)
+
+
+def test_vco_gate_area_on_vctrl():
+    text = (ROOT / "netlist" / "vco.spice").read_text()
+    assert checks.vctrl_gate_area(text, "vco") <= checks.VCTRL_GATE_LIMIT_UM2
