@@ -70,7 +70,10 @@ CAP_GAP        = 2.00   # between Metal5 plates, for the TopMetal1 space
 TRACK_PITCH    = 0.44   # Metal3 tracks
 TRACK_SPACE    = 0.25   # Metal3 between two nets on one track
 VIA_REACH      = 0.37   # half the length of a minimum-area Metal3 via pad
-TRUNK_PITCH    = 0.45   # Metal4 trunks
+TRUNK_PITCH    = 0.45   # Metal4 trunks and risers
+RISER_REACH    = 3      # most rows a riser may cross before a net takes a trunk
+RISER_ROOM     = 3.00   # least range of x for a riser
+RISER_CLEAR    = 0.40   # beyond the ends of a riser or Metal4 stub, for its via pads
 TRUNK_MARGIN   = 1.20   # last trunk to the rows
 CHANNEL_MARGIN = 1.00   # row top to the first track, last track to the next row
 PIN_LENGTH     = 1.00
@@ -90,9 +93,11 @@ class Row:
         self.kind = kind
         self.terminals = []   # (net, x, y)
         self.taps = []        # (net, box)
+        self.stacks = []      # x of via stacks that hold Metal4
         self.height = 0.0
         self.width = 0.0
         self.y = 0.0
+        self.flipped = False  # mirrored, terminals reach down into the channel below
 
     def terminal(self, net, x, y, bottom="Metal1", narrow="x"):
         """Via from bottom to Metal2 at (x, y), the start of a stub."""
@@ -100,6 +105,8 @@ class Row:
             kit.via(self.cell, x, y, "Metal1", "Metal2", narrow=narrow)
         elif bottom != "Metal2":
             kit.via(self.cell, x, y, "Metal2", bottom, narrow=narrow)
+            if kit.METALS.index(bottom) >= kit.METALS.index("Metal4"):
+                self.stacks.append(kit.snap(x))
         self.terminals.append((net, kit.snap(x), kit.snap(y)))
 
 
@@ -223,13 +230,14 @@ BUILDERS = {"nmos": lambda layout, name, devices: mos_row(layout, name, "nmos", 
 def place_rows(layout, prefix, devices, table):
     """Rows of the table [(kind, [path, ...]), ...] from bottom to top.
 
+    An entry (kind, paths, "flipped") gives a mirrored row that shares the channel below it.
     A device of the netlist that the table leaves out goes into one more row of its kind at
     the top, and a path the netlist lacks is skipped, so that a device more or less still
     gives a layout; both are printed.
     """
     by_path = {device.path: device for device in devices}
     placed, rows = set(), []
-    for kind, paths in table:
+    for kind, paths, *options in table:
         chosen = []
         for path in paths:
             if path not in by_path:
@@ -241,6 +249,7 @@ def place_rows(layout, prefix, devices, table):
             placed.add(path)
         if chosen:
             rows.append(BUILDERS[kind](layout, f"{prefix}_row{len(rows)}", chosen))
+            rows[-1].flipped = "flipped" in options
     for kind in BUILDERS:
         rest = [device for device in devices if device.kind == kind and device.path not in placed]
         if rest:
@@ -254,48 +263,96 @@ def place_rows(layout, prefix, devices, table):
 # ----------------------------------------------------------------------------
 
 
-def _left_edge(intervals):
-    """Left-edge track assignment of {net: (left, right)}; returns {net: track}."""
+def _left_edge(intervals, sizes):
+    """Left-edge track assignment of {net: (left, right)}, a net taking sizes[net] adjacent tracks."""
     ends, tracks = [], {}
     for net, (left, right) in sorted(intervals.items(), key=lambda item: (item[1][0], item[0])):
-        for track, end in enumerate(ends):
-            if end + TRACK_SPACE <= left:
-                ends[track] = right
-                tracks[net] = track
-                break
-        else:
-            tracks[net] = len(ends)
-            ends.append(right)
-    return tracks
+        size = sizes.get(net, 1)
+        track = 0
+        while any(track + k < len(ends) and ends[track + k] + TRACK_SPACE > left for k in range(size)):
+            track += 1
+        ends += [-1e9] * (track + size - len(ends))
+        for k in range(size):
+            ends[track + k] = right
+        tracks[net] = track
+    return tracks, len(ends)
 
 
-def route(top, rows, ports):
+def _track_width(size):
+    return kit.MIN_WIDTH["Metal3"] + (size - 1) * TRACK_PITCH
+
+
+def _riser_x(net, low, high, bottom, top, obstacles):
+    """The x in [low, high] nearest its middle where a Metal4 riser from bottom to top clears
+    every obstacle (net, x, bottom, top) by a trunk pitch, or lands exactly on one of its own net."""
+    near = [(other, x) for other, x, lower, upper in obstacles if lower < top and bottom < upper]
+    middle = kit.snap((low + high) / 2)
+    for step in range(int((high - low) / 2 / kit.GRID) + 2):
+        for x in (middle - step * kit.GRID, middle + step * kit.GRID):
+            x = kit.snap(min(max(x, low), high))
+            if all(abs(x - spot) >= TRUNK_PITCH - 1e-6 or (other == net and abs(x - spot) < 1e-6)
+                   for other, spot in near):
+                return x
+    raise ValueError(f"no room for a riser between x {low} and {high}, y {bottom} and {top}")
+
+
+def route(top, rows, ports, widths=None):
     """Stack the rows with a channel above each, route every net and label the ports.
 
-    Terminals reach Metal3 tracks of their row's channel by Metal2 stubs. A net in more than
-    one channel, a tapped supply and a port also get a Metal4 trunk beside the rows.
-    Returns the size of the cell's routing in um.
+    Terminals reach Metal3 tracks of their row's channel by Metal2 stubs, those of a flipped
+    row reach the channel below by Metal4 stubs. A net in two channels up to RISER_REACH rows
+    apart joins them by a Metal4 riser at an x inside both channels' spans. Tapped supplies,
+    ports and nets that span farther get a Metal4 trunk beside the rows. widths gives a net
+    the width of that many tracks. Returns the size of the cell's routing in um.
     """
+    widths = widths or {}
+    for index, row in enumerate(rows):
+        if row.flipped and (index == 0 or rows[index - 1].flipped):
+            raise ValueError(f"{row.cell.name}: a flipped row needs an unflipped row below it")
     for row in rows:
         xs = sorted(x for _, x, _ in row.terminals)
         for first, second in zip(xs, xs[1:]):
             if second - first < STUB_PITCH - 1e-6:
                 raise ValueError(f"{row.cell.name}: stubs at {first} and {second} are too close")
 
-    # nets by channel
-    channels = []
-    for row in rows:
-        nets = {}
+    # nets by channel, and whether they come from the row below or the flipped row above
+    channels, sources = [{} for _ in rows], {}
+    for index, row in enumerate(rows):
+        channel = index - 1 if row.flipped else index
         for net, x, _ in row.terminals:
-            nets.setdefault(net, []).append(x)
-        channels.append(nets)
+            channels[channel].setdefault(net, []).append(x)
+            sources.setdefault((channel, net), set()).add(row.flipped)
     spread = {}
     for index, nets in enumerate(channels):
         for net in nets:
             spread.setdefault(net, set()).add(index)
     tapped = {net for row in rows for net, _ in row.taps}
-    trunk_nets = sorted(net for net in spread if len(spread[net]) > 1)
-    trunk_nets += sorted((tapped | set(ports)) - set(trunk_nets))
+
+    # risers between channels that lie close, trunks for the rest
+    trunk_nets = sorted(tapped | set(ports))
+    hops = {}
+    for net in sorted(spread):
+        order = sorted(spread[net])
+        if net in trunk_nets or len(order) < 2:
+            continue
+        if any(upper - lower > RISER_REACH for lower, upper in zip(order, order[1:])):
+            trunk_nets.append(net)
+        else:
+            hops[net] = list(zip(order, order[1:]))
+
+    # riser ranges: the overlap of both spans, or the gap between them, at least RISER_ROOM wide;
+    # both tracks reach over the range
+    risers, extents = [], {}
+    for net, pairs in hops.items():
+        for lower, upper in pairs:
+            spans = [(min(channels[index][net]), max(channels[index][net])) for index in (lower, upper)]
+            low, high = max(span[0] for span in spans), min(span[1] for span in spans)
+            low, high = min(low, high), max(low, high)
+            spare = max(0.0, RISER_ROOM - (high - low)) / 2
+            low, high = kit.snap(low - spare), kit.snap(high + spare)
+            risers.append((lower, upper, low, high, net))
+            for index in (lower, upper):
+                extents.setdefault((index, net), []).extend([low, high])
 
     # trunks left of the rows for supplies and nets that lie mostly left, right of them for the rest
     width = max(row.width for row in rows)
@@ -306,54 +363,95 @@ def route(top, rows, ports):
         offset = TRUNK_MARGIN + sides[side] * TRUNK_PITCH
         trunks[net] = kit.snap(-offset if side == "left" else width + offset)
         sides[side] += 1
+        for index in spread.get(net, ()):
+            extents.setdefault((index, net), []).append(trunks[net])
     for net, where in spread.items():
         if len(where) == 1 and net not in trunks and len(channels[min(where)][net]) < 2:
             print(f"note: net {net} has a single terminal")
 
     # tracks per channel
     assignments = []
-    for nets in channels:
+    for index, nets in enumerate(channels):
         intervals = {}
         for net, xs in nets.items():
-            left, right = min(xs), max(xs)
-            if net in trunks:
-                left, right = min(left, trunks[net]), max(right, trunks[net])
-            elif len(xs) < 2:
+            reach = extents.get((index, net), [])
+            if len(xs) + len(reach) < 2:
                 continue
-            intervals[net] = (left - VIA_REACH, right + VIA_REACH)
-        assignments.append((_left_edge(intervals), intervals))
+            margin = max(VIA_REACH, _track_width(widths.get(net, 1)) / 2)
+            intervals[net] = (min(xs + reach) - margin, max(xs + reach) + margin)
+
+        # nets of the row below on the lowest tracks, those of a flipped row above on the highest
+        tracks, count = {}, 0
+        for group in ({False}, {False, True}, {True}):
+            chosen = {net: span for net, span in intervals.items() if sources.get((index, net), {False}) == group}
+            group_tracks, group_count = _left_edge(chosen, widths)
+            tracks.update({net: track + count for net, track in group_tracks.items()})
+            count += group_count
+        assignments.append((tracks, count, intervals))
 
     # rows and channels from the bottom up
-    y, track_y = 0.0, []
-    for row, (tracks, _) in zip(rows, assignments):
+    y, levels = 0.0, []
+    for row, (tracks, count, _) in zip(rows, assignments):
         row.y = y
-        top.insert(db.DCellInstArray(row.cell.cell_index(), db.DTrans(0, kit.snap(y))))
+        if row.flipped:
+            placement = db.DTrans(db.DTrans.M0, db.DVector(0, kit.snap(y + row.height)))
+        else:
+            placement = db.DTrans(0, kit.snap(y))
+        top.insert(db.DCellInstArray(row.cell.cell_index(), placement))
         base = y + row.height + CHANNEL_MARGIN
-        track_y.append([kit.snap(base + track * TRACK_PITCH) for track in range(max(tracks.values(), default=-1) + 1)])
-        y = (track_y[-1][-1] if track_y[-1] else y + row.height) + CHANNEL_MARGIN
+        levels.append({net: kit.snap(base + (track + (widths.get(net, 1) - 1) / 2) * TRACK_PITCH)
+                       for net, track in tracks.items()})
+        y = (base + (count - 1) * TRACK_PITCH if count else y + row.height) + CHANNEL_MARGIN
 
     # stubs, tracks and their trunk vias
     reach = {}
     narrow = {"Metal2": "x", "Metal3": "y", "Metal4": "x"}
-    for row, (tracks, intervals), levels in zip(rows, assignments, track_y):
+    stack = {"Metal2": "x", "Metal3": "x", "Metal4": "x"}
+    for index, row in enumerate(rows):
+        tracks, level_of = assignments[index - 1][0], levels[index - 1]
         for net, x, y_terminal in row.terminals:
-            if net not in tracks:
+            if not row.flipped or net not in tracks:
                 continue
-            level = levels[tracks[net]]
+            y_placed = row.y + row.height - y_terminal
+            kit.via(top, x, y_placed, "Metal2", "Metal4", narrow=stack)
+            kit.wire(top, "Metal4", [(x, y_placed), (x, level_of[net])])
+            kit.via(top, x, level_of[net], "Metal3", "Metal4", narrow=narrow)
+    for row, (tracks, _, intervals), level_of in zip(rows, assignments, levels):
+        for net, x, y_terminal in row.terminals:
+            if row.flipped or net not in tracks:
+                continue
+            level = level_of[net]
             kit.wire(top, "Metal2", [(x, row.y + y_terminal), (x, level)])
-            kit.via(top, x, level, "Metal2", "Metal3", narrow=narrow)
-        for net, track in tracks.items():
+            kit.via(top, x, level, "Metal2", "Metal3", rows=max(1, widths.get(net, 1) - 1), narrow=narrow)
+        for net in tracks:
             left, right = intervals[net]
-            level = levels[track]
-            kit.wire(top, "Metal3", [(left + VIA_REACH, level), (right - VIA_REACH, level)])
+            level = level_of[net]
+            track_width = _track_width(widths.get(net, 1))
+            margin = max(VIA_REACH, track_width / 2)
+            kit.wire(top, "Metal3", [(left + margin, level), (right - margin, level)], track_width)
             if net in trunks:
                 kit.via(top, trunks[net], level, "Metal3", "Metal4", narrow=narrow)
                 reach.setdefault(net, []).append(level)
 
+    # risers, longest first, clear of via stacks, Metal4 stubs and each other
+    obstacles = [(None, x, row.y, row.y + row.height) for row in rows for x in row.stacks]
+    for index, row in enumerate(rows):
+        if row.flipped:
+            obstacles += [(net, x, levels[index - 1][net] - RISER_CLEAR,
+                           row.y + row.height - y_terminal + RISER_CLEAR)
+                          for net, x, y_terminal in row.terminals if net in levels[index - 1]]
+    for lower, upper, low, high, net in sorted(risers, key=lambda riser: (riser[0] - riser[1], riser[0], riser[4])):
+        bottom, top_level = levels[lower][net], levels[upper][net]
+        x = _riser_x(net, low, high, bottom - RISER_CLEAR, top_level + RISER_CLEAR, obstacles)
+        obstacles.append((net, x, bottom - RISER_CLEAR, top_level + RISER_CLEAR))
+        for level in (bottom, top_level):
+            kit.via(top, x, level, "Metal3", "Metal4", narrow=narrow)
+        kit.wire(top, "Metal4", [(x, bottom), (x, top_level)])
+
     # tap rows out to their supply trunk
     for row in rows:
         for net, box in row.taps:
-            level = kit.snap(row.y + box.center().y)
+            level = kit.snap(row.y + (row.height - box.center().y if row.flipped else box.center().y))
             kit.wire(top, "Metal1", [(trunks[net], level), (box.left + 0.2, level)], box.height())
             kit.via(top, trunks[net], level, "Metal1", "Metal4",
                     narrow={"Metal1": "y", "Metal2": "x", "Metal3": "x", "Metal4": "x"})
@@ -362,12 +460,12 @@ def route(top, rows, ports):
     # trunks, ports at their top ends
     height = y
     for net, x in trunks.items():
-        levels = reach.get(net, [])
+        levels_of_net = reach.get(net, [])
         if net in ports:
-            levels = levels + [height + PIN_LENGTH]
-        if len(levels) < 2:
+            levels_of_net = levels_of_net + [height + PIN_LENGTH]
+        if len(levels_of_net) < 2:
             continue
-        kit.wire(top, "Metal4", [(x, min(levels)), (x, max(levels))])
+        kit.wire(top, "Metal4", [(x, min(levels_of_net)), (x, max(levels_of_net))])
         if net in ports:
             half = kit.MIN_WIDTH["Metal4"] / 2
             kit.pin(top, "Metal4", db.DBox(x - half, height, x + half, height + PIN_LENGTH), net)
