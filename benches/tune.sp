@@ -33,10 +33,14 @@ foreach b2 0 1
         let mid = v(out) - half
         meas tran period trig mid val=0 rise=1 td=10n targ mid val=0 rise=6 td=10n
         meas tran supply avg i(vdd) from=10n to=30n
+        meas tran high max v(out) from=10n to=30n
+        meas tran low min v(out) from=10n to=30n
         let ghz = 5 / period / 1e9
         let ma = -supply * 1e3
+        let pct = 100 * (high - low) / (2 * half)
         echo "band$&code$level = $&ghz"
         echo "idd$&code$level = $&ma"
+        echo "swing$&code$level = $&pct"
         destroy all
       end
       let code = code + 1

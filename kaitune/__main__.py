@@ -37,10 +37,21 @@ def show_tune(corner, values, figures):
         print(f"  tune.{name} = {value:.4g}")
 
 
+def vco_point(corner, netlist, folder, code, vctrl):
+    deck = (ROOT / "benches" / "vco_point.sp").read_text()
+    params = {"vc": f"{vctrl:.4f}", **{f"b{bit}": (code >> bit) & 1 for bit in range(3)}}
+    return bench.run(deck, corner, folder, netlists=[netlist], params=params, expect=["freq_ghz", "idd_ma"])
+
+
 def run(arguments):
     netlist = ROOT / "netlist" / "vco.spice"
     values, figures = tune_bench(arguments.corner, netlist, BUILD / f"tune_{arguments.corner}")
     show_tune(arguments.corner, values, figures)
+
+    code, vctrl = tune.operating_point(values)
+    point = vco_point(arguments.corner, netlist, BUILD / f"vco_point_{arguments.corner}", code, vctrl)
+    print(f"  1.2 GHz in band {code} at vctrl {vctrl:.3f} V (interpolated): "
+          f"{point['freq_ghz']:.4f} GHz, {point['idd_ma']:.3f} mA")
     return 0
 
 

@@ -55,10 +55,34 @@ def band_frequencies(values):
     return bands
 
 
+def operating_point(values, target=1.2e9, middle=0.6):
+    """Band code and vctrl, by linear interpolation, that put target nearest the middle of the range."""
+    best = None
+    for code, (low, high) in enumerate(band_frequencies(values)):
+        if high == low:
+            continue
+        vctrl = VCTRL_LOW + (target - low) / (high - low) * (VCTRL_HIGH - VCTRL_LOW)
+        if VCTRL_LOW <= vctrl <= VCTRL_HIGH and (best is None or abs(vctrl - middle) < abs(best[1] - middle)):
+            best = (code, vctrl)
+    if best is None:
+        raise ValueError(f"no band reaches {target / 1e9:g} GHz within {VCTRL_LOW} V to {VCTRL_HIGH} V")
+    return best
+
+
+def output_swings(values):
+    """Peak-to-peak output swing of every point, in percent of the supply."""
+    names = [f"swing{code}{level}" for code in range(BANDS) for level in ("_lo", "_hi")]
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise ValueError(f"tune bench printed no {', '.join(missing)}")
+    return [_frequency(values[name]) for name in names]
+
+
 def figures(values):
     bands = band_frequencies(values)
     kvco = [(high - low) / (VCTRL_HIGH - VCTRL_LOW) / 1e9 for low, high in bands]
-    return {"cover_pct": cover_pct(bands), "kvco_min_ghz_v": min(kvco), "kvco_max_ghz_v": max(kvco)}
+    return {"cover_pct": cover_pct(bands), "kvco_min_ghz_v": min(kvco), "kvco_max_ghz_v": max(kvco),
+            "swing_min_pct": min(output_swings(values))}
 
 
 # ------------------------------------------------------------------------------

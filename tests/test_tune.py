@@ -68,6 +68,7 @@ def values(**changes):
     for code in range(8):
         table[f"band{code}_lo"] = 0.8 + 0.1 * code
         table[f"band{code}_hi"] = 1.2 + 0.1 * code
+        table[f"swing{code}_lo"] = table[f"swing{code}_hi"] = 99.0
     table.update(changes)
     return table
 
@@ -76,6 +77,18 @@ def test_figures_from_bench_values():
     result = tune.figures(values())
     assert result["cover_pct"] == pytest.approx(100)
     assert result["kvco_min_ghz_v"] == pytest.approx(0.4 / 0.6)
+
+
+def test_least_swing_in_both_orders():
+    assert tune.figures(values(swing2_lo=80.0, swing6_hi=90.0))["swing_min_pct"] == 80.0
+    assert tune.figures(values(swing2_lo=90.0, swing6_hi=80.0))["swing_min_pct"] == 80.0
+
+
+def test_missing_swing_figure():
+    table = values()
+    del table["swing7_lo"]
+    with pytest.raises(ValueError, match="swing7_lo"):
+        tune.figures(table)
 
 
 def test_missing_band_figure():
@@ -104,3 +117,17 @@ def test_post_step_fails_on_garbled_log(tmp_path):
 
 def test_post_step_fails_without_log(tmp_path):
     assert post(tmp_path).returncode != 0
+
+
+def test_operating_point_nearest_the_middle():
+    # band 2 puts 1.2 GHz at 0.6 V, band 3 at 0.45 V; both orders of listing
+    table = values(band2_lo=1.0, band2_hi=1.4, band3_lo=1.1, band3_hi=1.5)
+    assert tune.operating_point(table) == (2, pytest.approx(0.6))
+    table = values(band2_lo=1.1, band2_hi=1.5, band3_lo=1.0, band3_hi=1.4)
+    assert tune.operating_point(table) == (3, pytest.approx(0.6))
+
+
+def test_operating_point_out_of_reach():
+    table = {f"band{code}_{level}": 2.0 + code + (level == "hi") for code in range(8) for level in ("lo", "hi")}
+    with pytest.raises(ValueError, match="no band reaches"):
+        tune.operating_point(table)
