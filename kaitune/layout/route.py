@@ -67,16 +67,24 @@ DEVICE_GAP     = 0.60   # gate stub to the next device's Activ
 TAP_GAP        = 0.60   # tap row to the lowest Activ of its row
 RES_GAP        = 1.00   # between resistors
 CAP_GAP        = 2.00   # between Metal5 plates, for the TopMetal1 space
-TRACK_PITCH    = 0.44   # Metal3 tracks
+TRACK_PITCH    = 0.56   # Metal3 tracks
 TRACK_SPACE    = 0.25   # Metal3 between two nets on one track
 VIA_REACH      = 0.37   # half the length of a minimum-area Metal3 via pad
 TRUNK_PITCH    = 0.45   # Metal4 trunks and risers
 RISER_REACH    = 3      # most rows a riser may cross before a net takes a trunk
 RISER_ROOM     = 3.00   # least range of x for a riser
-RISER_CLEAR    = 0.40   # beyond the ends of a riser or Metal4 stub, for its via pads
-TRUNK_MARGIN   = 1.20   # last trunk to the rows
-CHANNEL_MARGIN = 1.00   # row top to the first track, last track to the next row
+RISER_CLEAR    = 0.48   # beyond the ends of a riser or Metal4 stub, for its via pads
+TRUNK_MARGIN   = 1.50   # last trunk to the rows
+CHANNEL_MARGIN = 0.20   # row top to the first track
+ROW_SPACE      = 0.50   # between rows with no channel, for the NWell to substrate tie space
+CHANNEL_TOP    = 0.60   # last track to the next row, whose terminal pads may reach its edge
 PIN_LENGTH     = 1.00
+RAIL_Y         = 0.71   # Metal2 rail centre, above the tap row's Metal1 by the Metal1 space of its vias
+RAIL_WIDTH     = 0.60
+RAIL_SPACE     = 0.30   # rail to the Metal2 of other nets, over the wide-metal space
+RAIL_LINK_X    = -0.60  # Metal2 link between the rails of one net, between the rows and the trunks
+RAIL_LINK      = 0.80   # carries the whole ring current
+TERMINAL_DROP  = 0.67   # top of a strip to the bottom of its Metal2 terminal pad
 
 # TopVia1 over a Metal5 island
 TOPVIA_SIZE  = 0.42
@@ -93,6 +101,8 @@ class Row:
         self.kind = kind
         self.terminals = []   # (net, x, y)
         self.taps = []        # (net, box)
+        self.rails = []       # (net, box) on Metal2
+        self.places = {}      # left x of each device path
         self.stacks = []      # x of via stacks that hold Metal4
         self.height = 0.0
         self.width = 0.0
@@ -109,6 +119,17 @@ class Row:
                 self.stacks.append(kit.snap(x))
         self.terminals.append((net, kit.snap(x), kit.snap(y)))
 
+    def shift(self, dx):
+        """Move the row's content dx along x."""
+        if self.rails:
+            raise ValueError(f"{self.cell.name}: a row with a rail keeps its place at the link")
+        self.cell.transform(db.DTrans(db.DVector(dx, 0)))
+        self.terminals = [(net, kit.snap(x + dx), y) for net, x, y in self.terminals]
+        self.taps = [(net, box.moved(dx, 0)) for net, box in self.taps]
+        self.stacks = [kit.snap(x + dx) for x in self.stacks]
+        self.places = {path: x + dx for path, x in self.places.items()}
+        self.width += dx
+
 
 # ----------------------------------------------------------------------------
 # Rows
@@ -119,27 +140,60 @@ def _copies(device):
     return int(round(device.params.get("m", 1)))
 
 
-def mos_row(layout, name, kind, devices):
-    """NMOS or PMOS devices on a common Activ top, gates strapped on top, a tap row below."""
+def mos_row(layout, name, kind, devices, rail=None):
+    """NMOS or PMOS devices on a common Activ top, gates strapped on top, a tap row below.
+
+    Strips on the net rail drop onto a Metal2 rail that runs between the Activ and the tap row.
+    """
     row = Row(layout.create_cell(name), kind)
     fingers = [device.params["w"] / int(device.params.get("ng", 1)) for device in devices]
     top = TAP_GAP + kit.TAP_WIDTH + max(fingers)
+    if rail:
+        top = max(top, kit.snap(RAIL_Y + RAIL_WIDTH / 2 + RAIL_SPACE + TERMINAL_DROP))
     bulk = {device.nets[3] for device in devices}
     if len(bulk) != 1:
         raise ValueError(f"{name}: devices of one row need one bulk net, not {sorted(bulk)}")
+    bulk_net = next(iter(bulk))
 
-    x, actives = 0.0, []
+    quiet = {bulk_net, rail}
+    x, actives, drops = 0.0, [], []
     for device, finger in zip(devices, fingers):
         drain, gate, source = device.nets[:3]
         ng = int(device.params.get("ng", 1))
+        row.places[device.path] = x
         for _ in range(_copies(device)):
             placed = kit.place(row.cell, kind, x, top - finger, w=device.params["w"], l=device.params["l"], ng=ng)
             strips = placed.strips
             if len(strips) != ng + 1:
                 raise ValueError(f"{device.path}: {len(strips)} strips for ng={ng}")
-            for index, strip in enumerate(strips):
-                y = strip.top - min(0.30, strip.height() / 2)
-                row.terminal(source if index % 2 == 0 else drain, strip.center().x, y)
+            # With an odd finger count the strip next to the gate stub is a drain; swap source and
+            # drain when the source needs no stub, so that no stub runs beside the gate stub.
+            ends = (drain, source) if ng % 2 == 1 and source in (bulk_net, rail) else (source, drain)
+            nets = [ends[index % 2] for index in range(len(strips))]
+
+            # a strip on the bulk net drops straight onto the tap, one on the rail net onto the rail
+            for strip, net in zip(strips, nets):
+                if net == bulk_net:
+                    kit.rect(row.cell, "Metal1", db.DBox(strip.left, kit.TAP_WIDTH / 2, strip.right, strip.bottom))
+                elif net == rail:
+                    kit.rect(row.cell, "Metal1", db.DBox(strip.left, RAIL_Y, strip.right, strip.bottom))
+                    kit.via(row.cell, strip.center().x, RAIL_Y, "Metal1", "Metal2", narrow={"Metal1": "x", "Metal2": "y"})
+                    drops.append(strip.center().x)
+
+            # strips of one net with only tapped or railed strips between them share one stub
+            y = strips[0].top - min(0.30, strips[0].height() / 2)
+            for net in dict.fromkeys(net for net in nets if net not in quiet):
+                chosen = [index for index, other in enumerate(nets) if other == net]
+                xs = [strips[index].center().x for index in chosen]
+                if len(xs) > 1 and all(other in quiet | {net} for other in nets[chosen[0]:chosen[-1] + 1]):
+                    middle = xs[len(xs) // 2]
+                    for x_strip in xs:
+                        if x_strip != middle:
+                            kit.via(row.cell, x_strip, y, "Metal1", "Metal2", narrow="x")
+                    kit.wire(row.cell, "Metal2", [(xs[0], y), (xs[-1], y)])
+                    xs = [middle]
+                for x_strip in xs:
+                    row.terminal(net, x_strip, y)
 
             # gate bar out to the right of the last strip
             pad = kit.gate_contact(row.cell, placed, "top")
@@ -152,7 +206,12 @@ def mos_row(layout, name, kind, devices):
     span = kit.enclose(actives)
     tap = kit.tap_row(row.cell, "p" if kind == "nmos" else "n",
                       db.DBox(span.left - 0.3, 0.0, x - DEVICE_GAP + GATE_BAR_END + 0.1, kit.TAP_WIDTH))
-    row.taps.append((bulk.pop(), tap))
+    row.taps.append((bulk_net, tap))
+    if drops:
+        half = RAIL_WIDTH / 2
+        box = kit.rect(row.cell, "Metal2", db.DBox(RAIL_LINK_X - RAIL_LINK / 2, RAIL_Y - half,
+                                                   max(drops) + 0.4, RAIL_Y + half))
+        row.rails.append((rail, box))
     if kind == "pmos":
         kit.nwell(row.cell, actives, [tap])
     row.height = top + 0.80
@@ -165,6 +224,7 @@ def rppd_row(layout, name, devices):
     row = Row(layout.create_cell(name), "rppd")
     x = 0.0
     for device in devices:
+        row.places[device.path] = x
         for _ in range(_copies(device)):
             placed = kit.place(row.cell, "rppd", 0.0, 0.0, angle=90, w=device.params["w"], l=device.params["l"],
                                b=int(device.params.get("b", 0)))
@@ -192,6 +252,7 @@ def cmim_row(layout, name, devices):
     row = Row(layout.create_cell(name), "cmim")
     x = 0.0
     for device in devices:
+        row.places[device.path] = x
         for _ in range(_copies(device)):
             placed = kit.place(row.cell, "cmim", 0.0, 0.0, w=device.params["w"], l=device.params["l"])
             bottom = placed.boxes("Metal5")[0]
@@ -221,8 +282,8 @@ def cmim_row(layout, name, devices):
     return row
 
 
-BUILDERS = {"nmos": lambda layout, name, devices: mos_row(layout, name, "nmos", devices),
-            "pmos": lambda layout, name, devices: mos_row(layout, name, "pmos", devices),
+BUILDERS = {"nmos": lambda layout, name, devices, **options: mos_row(layout, name, "nmos", devices, **options),
+            "pmos": lambda layout, name, devices, **options: mos_row(layout, name, "pmos", devices, **options),
             "rppd": rppd_row,
             "cmim": cmim_row}
 
@@ -230,14 +291,18 @@ BUILDERS = {"nmos": lambda layout, name, devices: mos_row(layout, name, "nmos", 
 def place_rows(layout, prefix, devices, table):
     """Rows of the table [(kind, [path, ...]), ...] from bottom to top.
 
-    An entry (kind, paths, "flipped") gives a mirrored row that shares the channel below it.
+    An entry (kind, paths, "flipped") gives a mirrored row that shares the channel below it, and
+    a dict among the options goes to the row builder, for example {"rail": "vg"} for a MOS row,
+    except {"under": path}, which moves the row to start at the left edge of that device.
     A device of the netlist that the table leaves out goes into one more row of its kind at
     the top, and a path the netlist lacks is skipped, so that a device more or less still
     gives a layout; both are printed.
     """
     by_path = {device.path: device for device in devices}
-    placed, rows = set(), []
+    placed, rows, anchors = set(), [], []
     for kind, paths, *options in table:
+        settings = {key: value for option in options if isinstance(option, dict) for key, value in option.items()}
+        anchor = settings.pop("under", None)
         chosen = []
         for path in paths:
             if path not in by_path:
@@ -248,13 +313,23 @@ def place_rows(layout, prefix, devices, table):
             chosen.append(by_path[path])
             placed.add(path)
         if chosen:
-            rows.append(BUILDERS[kind](layout, f"{prefix}_row{len(rows)}", chosen))
+            rows.append(BUILDERS[kind](layout, f"{prefix}_row{len(rows)}", chosen, **settings))
             rows[-1].flipped = "flipped" in options
+            if anchor:
+                anchors.append((rows[-1], anchor))
     for kind in BUILDERS:
         rest = [device for device in devices if device.kind == kind and device.path not in placed]
         if rest:
             print(f"note: {', '.join(device.path for device in rest)} not in the placement, added in a {kind} row")
             rows.append(BUILDERS[kind](layout, f"{prefix}_row{len(rows)}", rest))
+
+    # rows placed under a device of another row
+    lefts = {path: x for row in rows for path, x in row.places.items()}
+    for row, anchor in anchors:
+        if anchor not in lefts:
+            print(f"note: {row.cell.name} goes under {anchor}, which the netlist lacks")
+            continue
+        row.shift(kit.snap(lefts[anchor]))
     return rows
 
 
@@ -283,15 +358,28 @@ def _track_width(size):
 
 
 def _riser_x(net, low, high, bottom, top, obstacles):
-    """The x in [low, high] nearest its middle where a Metal4 riser from bottom to top clears
-    every obstacle (net, x, bottom, top) by a trunk pitch, or lands exactly on one of its own net."""
+    """The x in [low, high] where a Metal4 riser from bottom to top clears every obstacle
+    (net, x, bottom, top) by a trunk pitch, or lands exactly on one of its own net.
+
+    A stub of the net itself is taken first, so the riser runs on in its line and adds no
+    Metal4 beside another net; otherwise the free x nearest the middle.
+    """
     near = [(other, x) for other, x, lower, upper in obstacles if lower < top and bottom < upper]
     middle = kit.snap((low + high) / 2)
+
+    def clear(x):
+        return all(abs(x - spot) >= TRUNK_PITCH - 1e-6 or (other == net and abs(x - spot) < 1e-6)
+                   for other, spot in near)
+
+    own = sorted({spot for other, spot in near if other == net and low <= spot <= high},
+                 key=lambda spot: abs(spot - middle))
+    for x in own:
+        if clear(x):
+            return x
     for step in range(int((high - low) / 2 / kit.GRID) + 2):
         for x in (middle - step * kit.GRID, middle + step * kit.GRID):
             x = kit.snap(min(max(x, low), high))
-            if all(abs(x - spot) >= TRUNK_PITCH - 1e-6 or (other == net and abs(x - spot) < 1e-6)
-                   for other, spot in near):
+            if clear(x):
                 return x
     raise ValueError(f"no room for a riser between x {low} and {high}, y {bottom} and {top}")
 
@@ -302,8 +390,9 @@ def route(top, rows, ports, widths=None):
     Terminals reach Metal3 tracks of their row's channel by Metal2 stubs, those of a flipped
     row reach the channel below by Metal4 stubs. A net in two channels up to RISER_REACH rows
     apart joins them by a Metal4 riser at an x inside both channels' spans. Tapped supplies,
-    ports and nets that span farther get a Metal4 trunk beside the rows. widths gives a net
-    the width of that many tracks. Returns the size of the cell's routing in um.
+    ports and nets that span farther get a Metal4 trunk beside the rows. The Metal2 rails of
+    one net in several rows are joined by a link left of the rows. widths gives a net the width
+    of that many tracks. Returns the size of the cell's routing in um.
     """
     widths = widths or {}
     for index, row in enumerate(rows):
@@ -401,9 +490,9 @@ def route(top, rows, ports, widths=None):
         base = y + row.height + CHANNEL_MARGIN
         levels.append({net: kit.snap(base + (track + (widths.get(net, 1) - 1) / 2) * TRACK_PITCH)
                        for net, track in tracks.items()})
-        y = (base + (count - 1) * TRACK_PITCH if count else y + row.height) + CHANNEL_MARGIN
+        y = base + (count - 1) * TRACK_PITCH + CHANNEL_TOP if count else y + row.height + ROW_SPACE
 
-    # stubs, tracks and their trunk vias
+    # stubs down from flipped rows and up from the others
     reach = {}
     narrow = {"Metal2": "x", "Metal3": "y", "Metal4": "x"}
     stack = {"Metal2": "x", "Metal3": "x", "Metal4": "x"}
@@ -416,24 +505,16 @@ def route(top, rows, ports, widths=None):
             kit.via(top, x, y_placed, "Metal2", "Metal4", narrow=stack)
             kit.wire(top, "Metal4", [(x, y_placed), (x, level_of[net])])
             kit.via(top, x, level_of[net], "Metal3", "Metal4", narrow=narrow)
-    for row, (tracks, _, intervals), level_of in zip(rows, assignments, levels):
+    for row, (tracks, _, _), level_of in zip(rows, assignments, levels):
         for net, x, y_terminal in row.terminals:
             if row.flipped or net not in tracks:
                 continue
             level = level_of[net]
             kit.wire(top, "Metal2", [(x, row.y + y_terminal), (x, level)])
             kit.via(top, x, level, "Metal2", "Metal3", rows=max(1, widths.get(net, 1) - 1), narrow=narrow)
-        for net in tracks:
-            left, right = intervals[net]
-            level = level_of[net]
-            track_width = _track_width(widths.get(net, 1))
-            margin = max(VIA_REACH, track_width / 2)
-            kit.wire(top, "Metal3", [(left + margin, level), (right - margin, level)], track_width)
-            if net in trunks:
-                kit.via(top, trunks[net], level, "Metal3", "Metal4", narrow=narrow)
-                reach.setdefault(net, []).append(level)
 
     # risers, longest first, clear of via stacks, Metal4 stubs and each other
+    landed = {}
     obstacles = [(None, x, row.y, row.y + row.height) for row in rows for x in row.stacks]
     for index, row in enumerate(rows):
         if row.flipped:
@@ -444,9 +525,22 @@ def route(top, rows, ports, widths=None):
         bottom, top_level = levels[lower][net], levels[upper][net]
         x = _riser_x(net, low, high, bottom - RISER_CLEAR, top_level + RISER_CLEAR, obstacles)
         obstacles.append((net, x, bottom - RISER_CLEAR, top_level + RISER_CLEAR))
+        for index in (lower, upper):
+            landed.setdefault((index, net), []).append(x)
         for level in (bottom, top_level):
             kit.via(top, x, level, "Metal3", "Metal4", narrow=narrow)
         kit.wire(top, "Metal4", [(x, bottom), (x, top_level)])
+
+    # tracks from end to end of what they join, which may be shorter than the span they hold
+    for index, (tracks, _, _) in enumerate(assignments):
+        for net in tracks:
+            xs = channels[index][net] + landed.get((index, net), []) + ([trunks[net]] if net in trunks else [])
+            level = levels[index][net]
+            track_width = _track_width(widths.get(net, 1))
+            kit.wire(top, "Metal3", [(min(xs), level), (max(xs), level)], track_width)
+            if net in trunks:
+                kit.via(top, trunks[net], level, "Metal3", "Metal4", narrow=narrow)
+                reach.setdefault(net, []).append(level)
 
     # tap rows out to their supply trunk
     for row in rows:
@@ -456,6 +550,18 @@ def route(top, rows, ports, widths=None):
             kit.via(top, trunks[net], level, "Metal1", "Metal4",
                     narrow={"Metal1": "y", "Metal2": "x", "Metal3": "x", "Metal4": "x"})
             reach.setdefault(net, []).append(level)
+
+    # rails of one net joined left of the rows
+    rails = {}
+    for row in rows:
+        for net, box in row.rails:
+            if net in spread or net in trunks:
+                raise ValueError(f"net {net} has a rail and terminals, which the router does not join")
+            rails.setdefault(net, []).append(kit.snap(row.y + (row.height - box.center().y if row.flipped
+                                                               else box.center().y)))
+    for net, levels_of_net in rails.items():
+        if len(levels_of_net) > 1:
+            kit.wire(top, "Metal2", [(RAIL_LINK_X, min(levels_of_net)), (RAIL_LINK_X, max(levels_of_net))], RAIL_LINK)
 
     # trunks, ports at their top ends
     height = y

@@ -20,12 +20,25 @@ OUTPUT  = globals().get("out", "build/gds/vco.gds")
 # Placement, rows from the bottom up
 # ----------------------------------------------------------------------------
 
-# Stages in the order s3 s2 s4 s1, so that p2/n2 lie beside the slicers on the left and no
-# ring node crosses more than one other stage.
-STAGES  = ["s3", "s2", "s4", "s1"]
+# The ring is a 2 x 2 block, s1 s2 over s4 s3, each pair of stages an nmos row under a flipped
+# pmos row. p1/n1 and p3/n3 stay in one channel, p0/n0 and p2/n2 rise between the two at the
+# left and right ends. The slicers and their caps sit under s3, which p2/n2 drive.
+# vg never enters a channel: the ring nmos sources and the mn4 drains drop onto Metal2 rails,
+# joined left of the rows.
+UPPER   = ["s1", "s2"]
+LOWER   = ["s4", "s3"]
 SLICERS = ["ba", "bb"]
 RING_N  = ["mna", "mnla", "mnlb", "mnb"]
 RING_P  = ["mpa", "mpla", "mplb", "mpb"]
+
+
+def stages(names, devices):
+    return [f"{stage}.{name}" for stage in names for name in devices]
+
+
+def slicers(devices):
+    return [f"{slicer}.{name}" for slicer in SLICERS for name in devices]
+
 
 PLACEMENT = [
     ("cmim", ["cb"]),
@@ -33,19 +46,18 @@ PLACEMENT = [
     ("rppd", ["rv"]),
     ("nmos", ["mo", "mf", "md0", "md1", "me0", "me1"]),
     ("nmos", ["md2", "me2", "ms0", "ms1", "ms2"]),
-    ("nmos", ["mb1", "mb2", "mbr", "msn", "msi", "mv", "mn1", "mn3"]),
+    ("nmos", ["mb1", "mb2", "mbr", "msn", "msi", "mv", "mn1", "mn3", "mn4"], {"rail": "vg"}),
     ("pmos", ["mbd", "mbm", "mbn", "msp", "mp1", "mp2", "mp3", "mp4"]),
     ("rppd", ["ba.rf"]),
     ("rppd", ["bb.rf"]),
-    ("cmim", [f"{slicer}.cc" for slicer in SLICERS]),
-    ("nmos", [f"{slicer}.{name}" for slicer in SLICERS for name in ("mn1", "mn2")]
-             + [f"{stage}.{name}" for stage in STAGES for name in RING_N] + ["mk0", "mk1", "mn4"]),
-    ("pmos", [f"{slicer}.{name}" for slicer in SLICERS for name in ("mp1", "mp2")]
-             + [f"{stage}.{name}" for stage in STAGES for name in RING_P], "flipped"),
+    ("nmos", slicers(["mn1", "mn2"]), {"under": "s3.mna"}),
+    ("pmos", slicers(["mp1", "mp2"]), "flipped", {"under": "s3.mna"}),
+    ("cmim", slicers(["cc"]), {"under": "s3.mna"}),
+    ("nmos", ["mk0"] + stages(LOWER, RING_N), {"rail": "vg"}),
+    ("pmos", stages(LOWER, RING_P), "flipped"),
+    ("nmos", ["mk1"] + stages(UPPER, RING_N), {"rail": "vg"}),
+    ("pmos", stages(UPPER, RING_P), "flipped"),
 ]
-
-# vg carries the whole ring current
-WIDTHS = {"vg": 3}
 
 # ----------------------------------------------------------------------------
 # Build
@@ -57,6 +69,6 @@ ports, devices = route.flatten(NETLIST, CELL, record)
 
 layout, top = kit.new_layout(CELL)
 rows = route.place_rows(layout, CELL, devices, PLACEMENT)
-size = route.route(top, rows, ports, WIDTHS)
+size = route.route(top, rows, ports)
 print(f"{CELL}: {len(devices)} devices in {len(rows)} rows, {size.width():.2f} x {size.height():.2f} um")
 kit.save(layout, OUTPUT)
