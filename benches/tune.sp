@@ -26,15 +26,15 @@ foreach b2 0 1
         alterparam b1 = $b1
         alterparam b2 = $b2
         reset
-        tran 5p 30n 0 10p
+        tran 5p 35n 0 10p
 
-        * five periods after 10 ns, crossings at half the settled supply
+        * five periods after 15 ns, crossings at half the settled supply
         let half = v(vdd)[length(v(vdd)) - 1] / 2
         let mid = v(out) - half
-        meas tran period trig mid val=0 rise=1 td=10n targ mid val=0 rise=6 td=10n
-        meas tran supply avg i(vdd) from=10n to=30n
-        meas tran high max v(out) from=10n to=30n
-        meas tran low min v(out) from=10n to=30n
+        meas tran period trig mid val=0 rise=1 td=15n targ mid val=0 rise=6 td=15n
+        meas tran supply avg i(vdd) from=15n to=35n
+        meas tran high max v(out) from=15n to=35n
+        meas tran low min v(out) from=15n to=35n
         let ghz = 5 / period / 1e9
         let ma = -supply * 1e3
         let pct = 100 * (high - low) / (2 * half)

@@ -10,11 +10,11 @@ coutb outb 0 50f
 
 .control
 set num_threads=1
-tran 5p 30n 0 10p
+tran 5p 35n 0 10p
 let half = v(vdd)[length(v(vdd)) - 1] / 2
 let mid = v(out) - half
-meas tran period trig mid val=0 rise=1 td=10n targ mid val=0 rise=6 td=10n
-meas tran supply avg i(vdd) from=10n to=30n
+meas tran period trig mid val=0 rise=1 td=15n targ mid val=0 rise=6 td=15n
+meas tran supply avg i(vdd) from=15n to=35n
 let freq_ghz = 5 / period / 1e9
 let idd_ma = -supply * 1e3
 print freq_ghz idd_ma

@@ -25,14 +25,14 @@ def one_point_deck(code, level):
     return deck
 
 
-def average_supply_ma(path, start=10e-9, stop=30e-9):
+def average_supply_ma(path, start=15e-9, stop=35e-9):
     data = numpy.loadtxt(path)
     time, current = data[:, 2], data[:, 3]
     window = (time >= start) & (time <= stop)
     return -numpy.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0]) * 1e3
 
 
-def rising_edge_frequency(path, start=10e-9):
+def rising_edge_frequency(path, start=15e-9):
     data = numpy.loadtxt(path)
     time, voltage = data[:, 0], data[:, 1]
     half = 0.5 * (voltage[time >= start].max() + voltage[time >= start].min())
