@@ -139,7 +139,7 @@ The changes of section 2 were written into ``doc/plan_changes.rst`` and given, w
    * - P4
      - Clearing lock on every entry to acquire made lock drop for 0.5 to 0.8 us in every timer relock, about 9 % of the time.
      - medium
-     - lock is one register, held through timer relocks and cleared only by resetb, a resynch request, the watchdog and the detector deasserting.
+     - lock is one register with listed set and clear events. It was held through timer relocks, which Q5 revised: it now falls at the divider's restart in a timer relock.
      - The controller's digital test over two timer periods with wake low (step 8, not built yet).
    * - P5
      - The sleep timer wakes the loop at 6.83 us, so the 20 us long form of ``sleep`` never reaches a settled vvdd.
@@ -166,3 +166,63 @@ The changes of section 2 were written into ``doc/plan_changes.rst`` and given, w
      - low
      - The runaway window is armed when precharge ends.
      - ``lock`` (step 6, not built yet).
+
+4. Second review of the changes
+===============================
+
+The amended changes were given, with the specification and the plan alone, to another fresh review. It worked event sequences through the state table, ran a per-sample Python model of the loop at the plan's values and short ngspice operating points of precharge switches at fast_hot and slow_hot. Its nine findings (Q1 to Q9) and the change that each made to ``doc/plan_changes.rst`` are listed below. Its cases that closed without a fault were the lock budget with a 213 ns precharge (at most 1.62 us), the runaway window armed after precharge, the 10 ns ramp, 2 ns and held resynch pulses, wake in sleep or entering, a reference lost in sleep, entering, waking or precharge, and the 10 mV relock start. These amendments have not been through a further review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - A reference lost in acquire sets the trip flag, which was cleared only on entry to acquire, so up and dn stay idle for good after the reference returns.
+     - high
+     - The trip flag clears after four reference edges, and the controller then re-enters acquire.
+     - The controller's digital test with the reference stopped in every state (step 8, not built yet).
+   * - Q2
+     - A resynch pulse in acquire left the capture flop set, so either the controller livelocks in acquire or the next pulse makes no edge and is lost.
+     - high
+     - A four-phase handshake clears the capture flop whenever the flag is consumed, on both paths, until the synchronised output reads low.
+     - The controller's digital test with pulses in acquire during a timer relock (step 8, not built yet).
+   * - Q3
+     - With the flag set by a level, one pulse could give two requests, which adds one detector count (427 ns) and brings relock to about 1.35 us.
+     - medium
+     - The flag is set by the rising edge of the synchronised output, with the handshake of Q2.
+     - The controller's digital test, counting requests per pulse (step 8, not built yet).
+   * - Q4
+     - The divider's restart is quantised to one VCO period, and in the review's model the worst relock settling moved by about 130 ns between the two restart phases.
+     - medium
+     - ``relock`` runs each corner at both restart phases and takes the larger time.
+     - ``relock`` (step 9, not built yet).
+   * - Q5
+     - A timer relock disturbs the output by 1 to 3 % for up to 270 ns while lock stayed asserted.
+     - medium
+     - lock falls at the divider's restart in a timer relock and rises when the detector asserts again.
+     - The controller's digital test over two timer periods (step 8, not built yet).
+   * - Q6
+     - The detector was not restarted on entry to acquire from locked, so lock could rise during cycle slips or the controller could stick in acquire.
+     - medium
+     - The detector is held in reset for one period on every entry to acquire, and deasserting is defined after that restart.
+     - The controller's digital test with the reference stopped in locked (step 8, not built yet).
+   * - Q7
+     - A thin-oxide pmos in the precharge T-switch leaks about 1.2 nA per 10 um at fast_hot whatever its drain-source voltage, most of the 2 nA share.
+     - low
+     - nmos-only T-switches, about 40 um, sized from the ``lpf`` transient.
+     - The ``lpf`` precharge transient and the ``droop`` contributors (steps 3 and 10, not built yet).
+   * - Q8
+     - At the droop row's limit the gated output can drift by 0.57 % before the timer relocks it while lock is high.
+     - low
+     - None to the timer, since a shorter count makes Q5's disturbance more frequent. The meaning of lock while gated is stated in ``doc/plan_changes.rst``.
+     - The port table of the datasheet when the ``pll`` lands (step 11).
+   * - Q9
+     - With R opened, vctrl rings without damping inside the runaway window, so every fault rerun goes to the 3.05 us cap (about 24 core-minutes a corner).
+     - medium
+     - ``lock`` also stops as no lock once vctrl swings by more than 100 mV peak to peak after the first 1 us.
+     - The opened-resistor fault and ``doc/budget.rst`` (step 12, not built yet).

@@ -2,7 +2,7 @@
 kaitune changes to the plan
 ===========================
 
-The plan of the power-gated PLL is kept outside this repository. The rules below change it where a second review found cases that the plan got wrong (cases S1 to S5 of the design review table), as amended by the review of these changes (P1 to P9). They are the description that the ``power`` cell, the ``lpf`` precharge and the ``relock`` and ``lock`` benches are built to. Every other part of the plan stands as written.
+The plan of the power-gated PLL is kept outside this repository. The rules below change it where a second review found cases that the plan got wrong (cases S1 to S5 of the design review table), as amended by two reviews of these changes (P1 to P9 and Q1 to Q9). They are the description that the ``power`` cell, the ``lpf`` precharge and the ``relock`` and ``lock`` benches are built to. Every other part of the plan stands as written.
 
 1. Controller
 =============
@@ -13,15 +13,19 @@ The plan of the power-gated PLL is kept outside this repository. The rules below
 The controller runs on the reference clock in the always-on domain. Its request inputs are handled as follows.
 
 - wake is a level, sampled in every state. While it is high the controller never enters or stays in entering or sleep.
-- resynch clocks a capture flop of its own (D tied high), so a pulse of any width sets it, even while the reference is stopped. The capture flop's output passes a two-flop synchroniser into the reference domain and there sets the request flag. The capture flop is cleared through a handshake when the controller enters acquire, so one pulse gives exactly one request however long it stays high.
-- The request flag is cleared on every entry to acquire.
-- A sleep timer counts reference periods while the controller is in sleep. After 1024 periods (6.83 us) it starts a relock of its own. A timer relock passes waking and acquire like any other but leaves lock asserted. The timer restarts on every entry to sleep.
-- The reference-loss watchdog counts VCO periods without a reference edge. After 32 it sets a sticky trip flag in the always-on domain, clears lock and holds up and dn idle so that vctrl is kept. The trip flag is cleared on entry to acquire.
+- resynch clocks a capture flop of its own (D tied high), so a pulse of any width sets it, even while the reference is stopped. The capture flop's output passes a two-flop synchroniser into the reference domain, and the rising edge of the synchronised output sets the request flag.
+- The request flag is consumed either on entry to acquire or when the detector asserts in acquire with the flag set. Whenever it is consumed, the controller clears the capture flop and keeps its clear applied until the synchronised output reads low (a four-phase handshake). One pulse therefore gives exactly one request, however long it stays high, and a later pulse always gives a new one.
+- A sleep timer counts reference periods while the controller is in sleep. After 1024 periods (6.83 us) it starts a relock of its own. The timer restarts on every entry to sleep.
+- The reference-loss watchdog counts VCO periods without a reference edge. After 32 it sets a sticky trip flag in the always-on domain, clears lock and holds up and dn idle so that vctrl is kept. The trip flag is cleared once the watchdog has seen four reference edges again. When it clears in acquire or locked, the controller re-enters acquire.
 
 1.2 Lock
 --------
 
-lock is one register in the always-on domain. It is set when the lock detector asserts in acquire with no request pending. It is cleared by resetb, by a resynch request, by the watchdog's trip and by the lock detector deasserting in acquire or locked. It holds its value in every other case, including a timer relock.
+lock is one register in the always-on domain. It is set when the lock detector asserts in acquire with no request pending. It is cleared by resetb, by a resynch request, by the watchdog's trip, by the lock detector deasserting in acquire or locked, and by the divider's restart in a timer relock, because the restart disturbs the output by 1 to 3 % until the loop settles. It holds its value in every other case.
+
+The lock detector is held in reset for one reference period on every entry to acquire. It deasserts when it goes low after having asserted since that restart.
+
+While the loop is gated, an asserted lock means that the loop was locked at sleep entry. At the droop row's limit and a KVCO of 1 GHz/V the output can then drift by up to 0.57 % before the timer relocks it (0.22 % at the 10 nA design target).
 
 1.3 States
 ----------
@@ -77,15 +81,17 @@ A reference lost in sleep stalls the controller and sets the trip flag, so the c
 2. Precharge
 ============
 
-The precharge in ``lpf`` drives both the vctrl node and the C1 node to the middle of the range, each through its own switch, while the controller is in reset or precharge. Driving C1 directly removes the wait for C1 to charge through R (148 ns at the plan's values, 182 ns at slow_hot). A thick-oxide switch is too weak to pass 0.6 V with a 1.2 V gate drive (about 0.5 to 0.7 MOhm for 10 um), so each switch is a T-switch of thin-oxide devices whose middle node is driven to vctrl while it is off, as the charge pump's idle branches are. Its off leakage then stays within the 2 nA share of the droop budget at fast_hot. The precharge count is set from a transient of the drawn switches at tt and slow_hot in plan step 3, and is expected to be 32 reference periods (213 ns).
+The precharge in ``lpf`` drives both the vctrl node and the C1 node to the middle of the range, each through its own switch, while the controller is in reset or precharge. Driving C1 directly removes the wait for C1 to charge through R (148 ns at the plan's values, 182 ns at slow_hot). A thick-oxide switch is too weak to pass 0.6 V with a 1.2 V gate drive (about 0.5 to 0.7 MOhm for 10 um). A thin-oxide pmos leaks about 1.2 nA per 10 um at fast_hot whatever its drain-source voltage, so each switch is a T-switch of thin-oxide nmos devices whose middle node is driven to vctrl while it is off. A 40 um nmos switch brings C1 within 5 mV of 0.6 V in 78 ns at slow_hot and leaks about 0.15 nA at 0.9 V, within the 2 nA share of the droop budget. The precharge count is set from a transient of the drawn switches at tt and slow_hot in plan step 3, and is expected to be 32 reference periods (213 ns).
 
 The lock budget becomes 0.2 us for supply and bias, at most 0.21 us of precharge after release, at most 0.8 us of acquisition and 0.43 us for the lock detector, 1.64 us against the 3 us row.
 
-``lock`` runs with a supply ramp of 10 ns, and resetb is released at the end of the ramp, so a short ramp is the case judged. Its runaway window (vctrl within 0.15 V to 1.05 V) is armed when precharge ends.
+``lock`` runs with a supply ramp of 10 ns, and resetb is released at the end of the ramp, so a short ramp is the case judged. Its runaway window (vctrl within 0.15 V to 1.05 V) is armed when precharge ends. The run also stops, as no lock, once vctrl swings by more than 100 mV peak to peak in the last 0.5 us after the first 1 us, because a loop with an opened filter resistor rings without damping inside the window until the 3.05 us cap.
 
 3. Loop benches
 ===============
 
-``relock`` starts from the settled gated state: vvdd collapsed to its settled sleep level, the controller in sleep, and both filter nodes offset from the calibrated vctrl by the 10 mV that the droop row allows. The sign of the offset at each corner is the sign of the drift that ``droop`` prints for that corner, so one run per corner is made. The resynch pulse is applied at the start of the run.
+``relock`` starts from the settled gated state: vvdd collapsed to its settled sleep level, the controller in sleep, and both filter nodes offset from the calibrated vctrl by the 10 mV that the droop row allows. The sign of the offset at each corner is the sign of the drift that ``droop`` prints for that corner. Because the divider's restart is quantised to one VCO period, each corner is run with the restart in step with the reference edge and one VCO period late, and the figure is the larger time. The resynch pulse is applied at the start of the run.
+
+The controller's digital test stops the reference for 1 us in every state, and places resynch pulses in every state, including acquire during a timer relock.
 
 The long form of ``sleep``, run once outside CI, uses a netlist of the ``power`` cell generated with the sleep timer disabled, because the figure it checks is the settled gated current and the timer would wake the loop at 6.83 us. The signed figure comes from the operating point of the gated state, as the plan gives.
