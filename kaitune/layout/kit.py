@@ -35,6 +35,11 @@ DRAWING = 0
 PIN     = 2
 TEXT    = 25
 
+# GDS keeps only numbered properties, so the device name goes under attribute 100.
+# Magic reads 61, 98 and 99 as instance names and array limits.
+DEVICE_PROPERTY = 100
+DUMMY           = "dummy"
+
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 VIAS   = ["Via1", "Via2", "Via3", "Via4"]
 
@@ -189,8 +194,12 @@ def _parameter(key, value):
     return value if isinstance(value, str) else str(value)
 
 
-def place(cell, kind, x=0.0, y=0.0, angle=0, mirror=False, **params):
-    """Place an SG13_dev PCell at (x, y); numbers given for w, l, ws and ps are in um."""
+def place(cell, kind, x=0.0, y=0.0, angle=0, mirror=False, name=None, **params):
+    """Place an SG13_dev PCell at (x, y); numbers given for w, l, ws and ps are in um.
+
+    name (a device path such as "mup.u3", or "dummy") is stored on the instance under
+    DEVICE_PROPERTY, where the centroid checker finds it in the GDS.
+    """
     values = {key: _parameter(key, value) for key, value in params.items()}
     layout = cell.layout()
     master = layout.create_cell(kind, "SG13_dev", values)
@@ -198,6 +207,8 @@ def place(cell, kind, x=0.0, y=0.0, angle=0, mirror=False, **params):
         raise ValueError(f"SG13_dev has no PCell {kind}")
     trans = db.DCplxTrans(1.0, angle, mirror, x, y)
     instance = cell.insert(db.DCellInstArray(master.cell_index(), trans))
+    if name is not None:
+        instance.set_property(DEVICE_PROPERTY, name)
     return Device(instance, kind)
 
 

@@ -162,7 +162,8 @@ def mos_row(layout, name, kind, devices, rail=None):
         ng = int(device.params.get("ng", 1))
         row.places[device.path] = x
         for _ in range(_copies(device)):
-            placed = kit.place(row.cell, kind, x, top - finger, w=device.params["w"], l=device.params["l"], ng=ng)
+            placed = kit.place(row.cell, kind, x, top - finger, name=device.path, w=device.params["w"],
+                               l=device.params["l"], ng=ng)
             strips = placed.strips
             if len(strips) != ng + 1:
                 raise ValueError(f"{device.path}: {len(strips)} strips for ng={ng}")
@@ -226,8 +227,8 @@ def rppd_row(layout, name, devices):
     for device in devices:
         row.places[device.path] = x
         for _ in range(_copies(device)):
-            placed = kit.place(row.cell, "rppd", 0.0, 0.0, angle=90, w=device.params["w"], l=device.params["l"],
-                               b=int(device.params.get("b", 0)))
+            placed = kit.place(row.cell, "rppd", 0.0, 0.0, angle=90, name=device.path, w=device.params["w"],
+                               l=device.params["l"], b=int(device.params.get("b", 0)))
             box = placed.box
             placed.move(x - box.left, -box.bottom)
             ends = placed.strips
@@ -254,7 +255,7 @@ def cmim_row(layout, name, devices):
     for device in devices:
         row.places[device.path] = x
         for _ in range(_copies(device)):
-            placed = kit.place(row.cell, "cmim", 0.0, 0.0, w=device.params["w"], l=device.params["l"])
+            placed = kit.place(row.cell, "cmim", 0.0, 0.0, name=device.path, w=device.params["w"], l=device.params["l"])
             bottom = placed.boxes("Metal5")[0]
             placed.move(x - bottom.left, -bottom.bottom)
             bottom = placed.boxes("Metal5")[0]
