@@ -99,7 +99,7 @@ A second reading of the plan and the specification gave five cases (S1 to S5). E
    * - S4
      - Precharge stops when resetb is released. C1 charges through R with 148 ns, so a short ramp or resetb pulse leaves vctrl near 0.08 V after charge sharing, where the charge pump is starved.
      - high
-     - The precharge drives the C1 node as well as vctrl, so no RC wait remains, and is held for a count of reference periods after resetb is released (expected 32, set from a transient of the drawn switches). ``lock`` runs with a 10 ns supply ramp.
+     - The precharge drives the C1 node as well as vctrl, so no RC wait remains, and is held for a count of reference periods after resetb is released (expected 64 after the third review, set from a power-up transient of the drawn switches). ``lock`` runs with a 10 ns supply ramp.
      - ``lock`` at slow_hot with a 10 ns ramp (step 6), and the ``lpf`` precharge transient (step 3), not built yet.
    * - S5
      - The relock bench starts at the calibrated vctrl with vvdd near vdd, so it hides the droop that relocking must remove and the recharge of vvdd.
@@ -134,7 +134,7 @@ The changes of section 2 were written into ``doc/plan_changes.rst`` and given, w
    * - P3
      - A precharge of 853 ns in every lock run and two relock runs per corner brought the CI estimate to about 160 core-minutes against 120.
      - medium
-     - Precharge shortened to about 32 periods by P2, and one relock run per corner with the sign of offset that ``droop`` prints.
+     - Precharge shortened by P2 (to about 64 periods after T8), and one relock run per corner with the sign of offset that ``droop`` prints.
      - ``doc/budget.rst`` as the loop benches land (steps 6 and 9).
    * - P4
      - Clearing lock on every entry to acquire made lock drop for 0.5 to 0.8 us in every timer relock, about 9 % of the time.
@@ -170,7 +170,7 @@ The changes of section 2 were written into ``doc/plan_changes.rst`` and given, w
 4. Second review of the changes
 ===============================
 
-The amended changes were given, with the specification and the plan alone, to another fresh review. It worked event sequences through the state table, ran a per-sample Python model of the loop at the plan's values and short ngspice operating points of precharge switches at fast_hot and slow_hot. Its nine findings (Q1 to Q9) and the change that each made to ``doc/plan_changes.rst`` are listed below. Its cases that closed without a fault were the lock budget with a 213 ns precharge (at most 1.62 us), the runaway window armed after precharge, the 10 ns ramp, 2 ns and held resynch pulses, wake in sleep or entering, a reference lost in sleep, entering, waking or precharge, and the 10 mV relock start. These amendments have not been through a further review.
+The amended changes were given, with the specification and the plan alone, to another fresh review. It worked event sequences through the state table, ran a per-sample Python model of the loop at the plan's values and short ngspice operating points of precharge switches at fast_hot and slow_hot. Its nine findings (Q1 to Q9) and the change that each made to ``doc/plan_changes.rst`` are listed below. Its cases that closed without a fault were the lock budget with a 213 ns precharge (at most 1.62 us), the runaway window armed after precharge, the 10 ns ramp, 2 ns and held resynch pulses, wake in sleep or entering, a reference lost in sleep, entering, waking or precharge, and the 10 mV relock start.
 
 .. list-table::
    :header-rows: 1
@@ -226,3 +226,63 @@ The amended changes were given, with the specification and the plan alone, to an
      - medium
      - ``lock`` also stops as no lock once vctrl swings by more than 100 mV peak to peak after the first 1 us.
      - The opened-resistor fault and ``doc/budget.rst`` (step 12, not built yet).
+
+5. Third review of the changes
+==============================
+
+The changes as amended after section 4 were given, with the specification and the plan alone, to a third fresh review. It worked event sequences, ran ngspice transients of the precharge switches at slow_hot and fast_hot and a behavioural Python model of the loop with an assumed lock-detector window of 0.1 to 0.2 ns. Its findings (T1 to T9) and the change that each made are listed below. Its cases that closed without a fault were power-up to lock (0.90 to 1.28 us in its model), the ring check on healthy loops, a long resynch pulse, a 2 ns pulse while the reference is stopped in sleep, a 1 us reference stop in every state given T9, timer expiry, a request with wake falling in locked, relock within 1 us for waking of at most 22 periods, and the 10 mV relock offset. The amendments of this section have not been through a further review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - A relock started by wake restarts the divider while lock stays high, so lock is asserted while the output is 1 to 3 % off, and for good if the loop fails to relock.
+     - high
+     - lock is cleared by every restart of the divider at the end of waking.
+     - The controller's digital test, asserting lock low from each restart until the detector asserts (step 8, not built yet).
+   * - T2
+     - Longer lock runs, two relock runs per corner and fault reruns that stop only at 1 us came to about 150 to 170 core-minutes against 120.
+     - medium
+     - The ring check is armed at 0.8 us with a 75 mV threshold. The rest is re-budgeted from measured run lengths as the benches land.
+     - ``doc/budget.rst`` (steps 6, 9 and 12, not built yet).
+   * - T3
+     - A timer relock disturbs the output by 1 to 3 % every 7.3 us, more than the 0.22 to 0.57 % of drift it removes.
+     - medium
+     - None yet. A longer count trades drift against fewer disturbances, and the count is chosen from the measured droop in step 10. The meaning of lock while gated is stated as a product rule.
+     - ``droop`` and the gating study (steps 7 and 10, not built yet). Open in ``signoff/pending``.
+   * - T4
+     - ``sleep.pll_ma`` needs the output clock running, which an operating point does not have.
+     - medium
+     - ``sleep.logic_ua`` from the gated operating point, ``sleep.pll_ma`` from a short transient from the gated state.
+     - ``sleep`` (step 9, not built yet).
+   * - T5
+     - A resynch pulse within the handshake's clear window is merged into the request just consumed.
+     - low
+     - The merge window (at most three reference periods) is stated in the port table.
+     - The controller's digital test with a pulse in the clear window (step 8, not built yet).
+   * - T6
+     - A detector assertion and a request on the same edge left the winner undefined, so that resynch could leave lock high.
+     - low
+     - A clear of lock wins over a set, and a rising synchronised request counts as pending on its edge.
+     - The controller's digital test with both on one edge (step 8, not built yet).
+   * - T7
+     - Benches started in sleep by ``.ic`` left the new controller flops unset, so the timer could expire inside a run.
+     - low
+     - The ``.ic`` of those benches sets the timer count, capture flop, synchroniser, flag and trip flag to zero.
+     - ``sleep``, ``relock`` and ``jitter`` (steps 9 and 13, not built yet).
+   * - T8
+     - Two 40 um switches in series take 173 ns at slow_hot, which leaves 40 ns of a 32-period count.
+     - low
+     - The count is set from a power-up transient with the mid-rail source and is expected to be 64 periods. The lock budget becomes 1.86 us.
+     - The ``lpf`` precharge transient (step 3, not built yet).
+   * - T9
+     - A synchronous clear of lock in a controller clocked by the missing reference would leave lock high for the whole outage.
+     - low
+     - The watchdog's trip clears lock asynchronously.
+     - The controller's digital test with the reference stopped in locked (step 8, not built yet).

@@ -2,7 +2,7 @@
 kaitune changes to the plan
 ===========================
 
-The plan of the power-gated PLL is kept outside this repository. The rules below change it where a second review found cases that the plan got wrong (cases S1 to S5 of the design review table), as amended by two reviews of these changes (P1 to P9 and Q1 to Q9). They are the description that the ``power`` cell, the ``lpf`` precharge and the ``relock`` and ``lock`` benches are built to. Every other part of the plan stands as written.
+The plan of the power-gated PLL is kept outside this repository. The rules below change it where a second review found cases that the plan got wrong (cases S1 to S5 of the design review table), as amended by three reviews of these changes (P1 to P9, Q1 to Q9 and T1 to T9). They are the description that the ``power`` cell, the ``lpf`` precharge and the ``relock`` and ``lock`` benches are built to. Every other part of the plan stands as written.
 
 1. Controller
 =============
@@ -14,14 +14,15 @@ The controller runs on the reference clock in the always-on domain. Its request 
 
 - wake is a level, sampled in every state. While it is high the controller never enters or stays in entering or sleep.
 - resynch clocks a capture flop of its own (D tied high), so a pulse of any width sets it, even while the reference is stopped. The capture flop's output passes a two-flop synchroniser into the reference domain, and the rising edge of the synchronised output sets the request flag.
-- The request flag is consumed either on entry to acquire or when the detector asserts in acquire with the flag set. Whenever it is consumed, the controller clears the capture flop and keeps its clear applied until the synchronised output reads low (a four-phase handshake). One pulse therefore gives exactly one request, however long it stays high, and a later pulse always gives a new one.
+- The request flag is consumed either on entry to acquire or when the detector asserts in acquire with the flag set. Whenever it is consumed, the controller clears the capture flop and keeps its clear applied until the synchronised output reads low (a four-phase handshake). One pulse therefore gives exactly one request, however long it stays high. Pulses that arrive between the flag's setting and the end of the clear, at most three reference periods after consumption, merge into that request, and the port table states this.
+- A rising edge of the synchronised output counts as a pending request on the edge at which it appears. Where a clear of lock and a set of lock fall on the same edge, the clear wins.
 - A sleep timer counts reference periods while the controller is in sleep. After 1024 periods (6.83 us) it starts a relock of its own. The timer restarts on every entry to sleep.
-- The reference-loss watchdog counts VCO periods without a reference edge. After 32 it sets a sticky trip flag in the always-on domain, clears lock and holds up and dn idle so that vctrl is kept. The trip flag is cleared once the watchdog has seen four reference edges again. When it clears in acquire or locked, the controller re-enters acquire.
+- The reference-loss watchdog counts VCO periods without a reference edge. After 32 it sets a sticky trip flag in the always-on domain, clears lock at once (asynchronously, because the controller's clock is the missing reference) and holds up and dn idle so that vctrl is kept. The trip flag is cleared once the watchdog has seen four reference edges again. When it clears in acquire or locked, the controller re-enters acquire.
 
 1.2 Lock
 --------
 
-lock is one register in the always-on domain. It is set when the lock detector asserts in acquire with no request pending. It is cleared by resetb, by a resynch request, by the watchdog's trip, by the lock detector deasserting in acquire or locked, and by the divider's restart in a timer relock, because the restart disturbs the output by 1 to 3 % until the loop settles. It holds its value in every other case.
+lock is one register in the always-on domain. It is set when the lock detector asserts in acquire with no request pending. It is cleared by resetb, by a resynch request, by the watchdog's trip, by the lock detector deasserting in acquire or locked, and by every restart of the divider at the end of waking (after a wake, a request, the trip or the sleep timer), because the restart disturbs the output by 1 to 3 % until the loop settles. It holds its value in every other case.
 
 The lock detector is held in reset for one reference period on every entry to acquire. It deasserts when it goes low after having asserted since that restart.
 
@@ -81,11 +82,11 @@ A reference lost in sleep stalls the controller and sets the trip flag, so the c
 2. Precharge
 ============
 
-The precharge in ``lpf`` drives both the vctrl node and the C1 node to the middle of the range, each through its own switch, while the controller is in reset or precharge. Driving C1 directly removes the wait for C1 to charge through R (148 ns at the plan's values, 182 ns at slow_hot). A thick-oxide switch is too weak to pass 0.6 V with a 1.2 V gate drive (about 0.5 to 0.7 MOhm for 10 um). A thin-oxide pmos leaks about 1.2 nA per 10 um at fast_hot whatever its drain-source voltage, so each switch is a T-switch of thin-oxide nmos devices whose middle node is driven to vctrl while it is off. A 40 um nmos switch brings C1 within 5 mV of 0.6 V in 78 ns at slow_hot and leaks about 0.15 nA at 0.9 V, within the 2 nA share of the droop budget. The precharge count is set from a transient of the drawn switches at tt and slow_hot in plan step 3, and is expected to be 32 reference periods (213 ns).
+The precharge in ``lpf`` drives both the vctrl node and the C1 node to the middle of the range, each through its own switch, while the controller is in reset or precharge. Driving C1 directly removes the wait for C1 to charge through R (148 ns at the plan's values, 182 ns at slow_hot). A thick-oxide switch is too weak to pass 0.6 V with a 1.2 V gate drive (about 0.5 to 0.7 MOhm for 10 um). A thin-oxide pmos leaks about 1.2 nA per 10 um at fast_hot whatever its drain-source voltage, so each switch is a T-switch of thin-oxide nmos devices whose middle node is driven to vctrl while it is off. A 40 um nmos switch brings C1 within 5 mV of 0.6 V in 78 ns at slow_hot and leaks about 0.15 nA at 0.9 V, within the 2 nA share of the droop budget. Two 40 um switches in series, as the T-switch has them, take 173 ns at slow_hot, so the precharge count is set from a power-up transient of the drawn switches and the mid-rail source at tt and slow_hot in plan step 3, and is expected to be 64 reference periods (427 ns).
 
-The lock budget becomes 0.2 us for supply and bias, at most 0.21 us of precharge after release, at most 0.8 us of acquisition and 0.43 us for the lock detector, 1.64 us against the 3 us row.
+The lock budget becomes 0.2 us for supply and bias, at most 0.43 us of precharge after release, at most 0.8 us of acquisition and 0.43 us for the lock detector, 1.86 us against the 3 us row.
 
-``lock`` runs with a supply ramp of 10 ns, and resetb is released at the end of the ramp, so a short ramp is the case judged. Its runaway window (vctrl within 0.15 V to 1.05 V) is armed when precharge ends. The run also stops, as no lock, once vctrl swings by more than 100 mV peak to peak in the last 0.5 us after the first 1 us, because a loop with an opened filter resistor rings without damping inside the window until the 3.05 us cap.
+``lock`` runs with a supply ramp of 10 ns, and resetb is released at the end of the ramp, so a short ramp is the case judged. Its runaway window (vctrl within 0.15 V to 1.05 V) is armed when precharge ends. The run also stops, as no lock, once vctrl swings by more than 75 mV peak to peak over 0.3 us after the first 0.8 us, because a loop with an opened filter resistor rings without damping inside the window until the 3.05 us cap. In the third review's loop model healthy loops swung by at most 49 mV there and opened ones by at least 100 mV.
 
 3. Loop benches
 ===============
@@ -94,4 +95,8 @@ The lock budget becomes 0.2 us for supply and bias, at most 0.21 us of precharge
 
 The controller's digital test stops the reference for 1 us in every state, and places resynch pulses in every state, including acquire during a timer relock.
 
-The long form of ``sleep``, run once outside CI, uses a netlist of the ``power`` cell generated with the sleep timer disabled, because the figure it checks is the settled gated current and the timer would wake the loop at 6.83 us. The signed figure comes from the operating point of the gated state, as the plan gives.
+Benches that start in sleep from ``.ic`` set the sleep timer's count, the capture flop, the synchroniser, the request flag and the trip flag to zero, as entry to sleep leaves them.
+
+``sleep.logic_ua`` comes from the operating point of the gated state. ``sleep.pll_ma`` needs the output clock running, so it comes from a short transient started from the gated state.
+
+The long form of ``sleep``, run once outside CI, uses a netlist of the ``power`` cell generated with the sleep timer disabled, because the figure it checks is the settled gated current and the timer would wake the loop at 6.83 us.
