@@ -44,7 +44,7 @@ def vco_point(corner, netlist, folder, code, vctrl):
 
 
 def run(arguments):
-    netlist = ROOT / "netlist" / "vco.spice"
+    netlist = Path(arguments.netlist)
     values, figures = tune_bench(arguments.corner, netlist, BUILD / f"tune_{arguments.corner}")
     show_tune(arguments.corner, values, figures)
 
@@ -63,6 +63,8 @@ def main(argv=None):
     command.set_defaults(action=build)
     command = commands.add_parser("run", help="short benches of the default design")
     command.add_argument("--corner", default="tt")
+    command.add_argument("--netlist", default=str(ROOT / "netlist" / "vco.spice"),
+                         help="VCO netlist, for example build/extracted/vco.spice")
     command.set_defaults(action=run)
     arguments = parser.parse_args(argv)
     try:

@@ -56,10 +56,6 @@ TOP = [
     ("msn", "nmos", ["st", "bx", "vss", "vss"]),
     ("msi", "nmos", ["bd", "st", "vss", "vss"]),
 
-    # ring kick while the bias starts, so the common-mode latch state is left
-    ("mk0", "nmos", ["p0", "st", "vss", "vss"]),
-    ("mk1", "nmos", ["n1", "st", "vss", "vss"]),
-
     # V-to-I converter
     ("mv",  "nmos", ["sum", "vctrl", "vs", "vss"]),
     ("rv",  "rppd", ["vs", "vss", "vss"]),

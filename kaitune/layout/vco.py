@@ -53,9 +53,9 @@ PLACEMENT = [
     ("nmos", slicers(["mn1", "mn2"]), {"under": "s3.mna"}),
     ("pmos", slicers(["mp1", "mp2"]), "flipped", {"under": "s3.mna"}),
     ("cmim", slicers(["cc"]), {"under": "s3.mna"}),
-    ("nmos", ["mk0"] + stages(LOWER, RING_N), {"rail": "vg"}),
+    ("nmos", stages(LOWER, RING_N), {"rail": "vg"}),
     ("pmos", stages(LOWER, RING_P), "flipped"),
-    ("nmos", ["mk1"] + stages(UPPER, RING_N), {"rail": "vg"}),
+    ("nmos", stages(UPPER, RING_N), {"rail": "vg"}),
     ("pmos", stages(UPPER, RING_P), "flipped"),
 ]
 
