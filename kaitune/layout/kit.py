@@ -230,8 +230,11 @@ def gate_contact(cell, device, side="top"):
     else:
         raise ValueError(f"gate side {side}")
 
-    # poly bar from the finger ends, then contacts and pad
+    # poly bar from the finger ends, then contacts and pad; a finger narrower than its
+    # contacted source and drain ends short of the usual endcap past the wider Activ
+    ends = [gate.top if side == "top" else gate.bottom for gate in gates]
     poly_near = edge + sign * GATE_ENDCAP
+    poly_near = min(poly_near, min(ends)) if side == "top" else max(poly_near, max(ends))
     metal_near = edge + sign * GATE_PAD_GAP
     metal_far = metal_near + sign * GATE_PAD
     cut_centre = (metal_near + metal_far) / 2

@@ -85,6 +85,7 @@ RAIL_SPACE     = 0.30   # rail to the Metal2 of other nets, over the wide-metal 
 RAIL_LINK_X    = -0.60  # Metal2 link between the rails of one net, between the rows and the trunks
 RAIL_LINK      = 0.80   # carries the whole ring current
 TERMINAL_DROP  = 0.67   # top of a strip to the bottom of its Metal2 terminal pad
+RING_MARGIN    = 1.00   # cell content to the inner edge of a guard ring
 
 # TopVia1 over a Metal5 island
 TOPVIA_SIZE  = 0.42
@@ -196,11 +197,14 @@ def mos_row(layout, name, kind, devices, rail=None):
                 for x_strip in xs:
                     row.terminal(net, x_strip, y)
 
-            # gate bar out to the right of the last strip
+            # gate bar out to the right of the last strip; a shorted dummy ties it to that strip
             pad = kit.gate_contact(row.cell, placed, "top")
             stub = kit.snap(strips[-1].center().x + GATE_OFFSET)
             kit.rect(row.cell, "Metal1", db.DBox(pad.left, pad.bottom, stub + GATE_BAR_END, pad.top))
-            row.terminal(gate, stub, pad.center().y, narrow={"Metal1": "y", "Metal2": "x"})
+            if {drain, gate, source} == {bulk_net}:
+                kit.rect(row.cell, "Metal1", db.DBox(strips[-1].left, strips[-1].top, strips[-1].right, pad.bottom))
+            else:
+                row.terminal(gate, stub, pad.center().y, narrow={"Metal1": "y", "Metal2": "x"})
             actives.append(placed.active)
             x = kit.snap(stub + DEVICE_GAP)
 
@@ -289,6 +293,20 @@ BUILDERS = {"nmos": lambda layout, name, devices, **options: mos_row(layout, nam
             "cmim": cmim_row}
 
 
+def _dummy(kind, paths, position, by_path):
+    """A layout-only unit at paths[position], sized as the nearest real device of its row,
+    with every terminal on the row's bulk net."""
+    order = sorted(range(len(paths)), key=lambda index: abs(index - position))
+    for index in order:
+        neighbour = by_path.get(paths[index])
+        if neighbour is not None and paths[index] != kit.DUMMY:
+            break
+    else:
+        raise ValueError(f"a {kind} row of dummies alone has no size to copy")
+    sizes = {key: neighbour.params[key] for key in ("w", "l", "ng") if key in neighbour.params}
+    return Primitive(kit.DUMMY, None, kit.DUMMY, kind, [neighbour.nets[3]] * 4, sizes)
+
+
 def place_rows(layout, prefix, devices, table):
     """Rows of the table [(kind, [path, ...]), ...] from bottom to top.
 
@@ -297,7 +315,8 @@ def place_rows(layout, prefix, devices, table):
     except {"under": path}, which moves the row to start at the left edge of that device.
     A device of the netlist that the table leaves out goes into one more row of its kind at
     the top, and a path the netlist lacks is skipped, so that a device more or less still
-    gives a layout; both are printed.
+    gives a layout; both are printed. The path "dummy" in a MOS row places a layout-only unit
+    of the nearest device's size with every terminal on the row's bulk net.
     """
     by_path = {device.path: device for device in devices}
     placed, rows, anchors = set(), [], []
@@ -305,7 +324,10 @@ def place_rows(layout, prefix, devices, table):
         settings = {key: value for option in options if isinstance(option, dict) for key, value in option.items()}
         anchor = settings.pop("under", None)
         chosen = []
-        for path in paths:
+        for position, path in enumerate(paths):
+            if path == kit.DUMMY and kind in ("nmos", "pmos"):
+                chosen.append(_dummy(kind, paths, position, by_path))
+                continue
             if path not in by_path:
                 print(f"note: placement names {path}, which the netlist lacks")
                 continue
@@ -313,7 +335,7 @@ def place_rows(layout, prefix, devices, table):
                 raise ValueError(f"{path} is a {by_path[path].kind}, placed in a {kind} row")
             chosen.append(by_path[path])
             placed.add(path)
-        if chosen:
+        if any(device.path != kit.DUMMY for device in chosen):
             rows.append(BUILDERS[kind](layout, f"{prefix}_row{len(rows)}", chosen, **settings))
             rows[-1].flipped = "flipped" in options
             if anchor:
@@ -385,7 +407,7 @@ def _riser_x(net, low, high, bottom, top, obstacles):
     raise ValueError(f"no room for a riser between x {low} and {high}, y {bottom} and {top}")
 
 
-def route(top, rows, ports, widths=None):
+def route(top, rows, ports, widths=None, ring=None):
     """Stack the rows with a channel above each, route every net and label the ports.
 
     Terminals reach Metal3 tracks of their row's channel by Metal2 stubs, those of a flipped
@@ -393,7 +415,8 @@ def route(top, rows, ports, widths=None):
     apart joins them by a Metal4 riser at an x inside both channels' spans. Tapped supplies,
     ports and nets that span farther get a Metal4 trunk beside the rows. The Metal2 rails of
     one net in several rows are joined by a link left of the rows. widths gives a net the width
-    of that many tracks. Returns the size of the cell's routing in um.
+    of that many tracks. ring names a tapped net (vss) that gets a closed substrate tie around
+    the whole cell, joined to the bottom of its trunk. Returns the size of the cell in um.
     """
     widths = widths or {}
     for index, row in enumerate(rows):
@@ -576,4 +599,15 @@ def route(top, rows, ports, widths=None):
         if net in ports:
             half = kit.MIN_WIDTH["Metal4"] / 2
             kit.pin(top, "Metal4", db.DBox(x - half, height, x + half, height + PIN_LENGTH), net)
+
+    # guard ring, its bottom side on the trunk
+    if ring:
+        if ring not in trunks or not reach.get(ring):
+            raise ValueError(f"guard ring net {ring} has no trunk")
+        inner = top.dbbox().enlarged(RING_MARGIN, RING_MARGIN)
+        kit.ptap_ring(top, inner)
+        level = kit.snap(inner.bottom - kit.TAP_WIDTH / 2)
+        kit.via(top, trunks[ring], level, "Metal1", "Metal4",
+                narrow={"Metal1": "y", "Metal2": "x", "Metal3": "x", "Metal4": "x"})
+        kit.wire(top, "Metal4", [(trunks[ring], level), (trunks[ring], min(reach[ring]))])
     return top.dbbox()

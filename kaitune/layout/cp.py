@@ -1,0 +1,82 @@
+# ============================================================================
+# cp.py  Charge pump layout from its netlist and sizing record
+# ============================================================================
+
+import os
+import sys
+import tomllib
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path[:0] = [HERE, os.path.dirname(os.path.dirname(HERE))]
+import kit
+import route
+
+CELL    = "cp"
+NETLIST = globals().get("netlist", "netlist/cp.spice")
+RECORD  = globals().get("record", "kaitune/records/cp.toml")
+OUTPUT  = globals().get("out", "build/gds/cp.gds")
+
+# ----------------------------------------------------------------------------
+# Mirror arrays
+# ----------------------------------------------------------------------------
+
+# Each mirror holds three groups of four units, laid out A B C C B A twice so that all three
+# share one centre, with a shorted dummy at each end of a row. The pmos mirror is one row with
+# the bias pair pa0/pb0 at its centre; the longer nmos units take two rows, one above the other.
+UP       = [["pu0", "pu1", "pu2", "pu3"], ["pu4", "pu5", "pu6", "pu7"]]
+UP_REP   = ["pr0", "pr1", "pr2", "pr3"]
+DOWN     = [["nd0", "nd1", "nd2", "nd3"], ["nd4", "nd5", "nd6", "nd7"]]
+DOWN_REP = ["nr0", "nr1", "nr2", "nr3"]
+BIAS     = ["bias.pa0", "bias.pb0"]
+
+
+def symmetric(first, second, third, left, right):
+    """A B C C B A from units left and right of each group."""
+    return [first[left], second[left], third[left], third[right], second[right], first[right]]
+
+
+# ----------------------------------------------------------------------------
+# Placement, rows from the bottom up
+# ----------------------------------------------------------------------------
+
+# The output switches share a channel with a mirror row, so psw and nsw stay short. The nmos
+# switch row is flipped above the upper nmos mirror row, the pmos mirror above the pmos switches.
+OTA_N = ["mn1", "mn2", "ndp0", "ndn0", "nxp0", "no0"]
+OTA_P = ["pdp0", "pdn0", "pxn0", "po0", "tp0"]
+
+
+def amplifiers(devices):
+    return [f"{amplifier}.{name}" for amplifier in ("err", "buf") for name in devices]
+
+
+PLACEMENT = [
+    ("cmim", ["cer", "cbf"]),
+    ("rppd", ["bias.rdeg"]),
+    ("nmos", ["bias.nb0", "bias.na0", "bias.na1", "bias.na2", "bias.na3", "bias.su1", "bias.su2",
+              "err.tn0", "buf.tn0"]),
+    ("nmos", [f"bon{index}" for index in range(10)]),
+    ("nmos", amplifiers(OTA_N)),
+    ("pmos", ["err.mp1", "err.mp2"]),
+    ("pmos", ["buf.mp1", "buf.mp2"]),
+    ("pmos", amplifiers(OTA_P) + ["bias.su0", "bop0", "bop1"]),
+    ("nmos", [kit.DUMMY] + symmetric(*DOWN, DOWN_REP, 0, 1) + [kit.DUMMY]),
+    ("nmos", [kit.DUMMY] + symmetric(*DOWN, DOWN_REP, 2, 3) + [kit.DUMMY]),
+    ("nmos", ["sdn0", "sdn1", "sds0", "sds1", "srn0", "iu1n", "iu2n", "id1n", "id2n"], "flipped"),
+    ("pmos", ["sup0", "sup1", "sus0", "sus1", "srp0", "iu1p", "iu2p", "id1p", "id2p"]),
+    ("pmos", [kit.DUMMY] + symmetric(*UP, UP_REP, 0, 1) + BIAS + symmetric(*UP, UP_REP, 2, 3) + [kit.DUMMY],
+     "flipped"),
+]
+
+# ----------------------------------------------------------------------------
+# Build
+# ----------------------------------------------------------------------------
+
+with open(RECORD, "rb") as file:
+    record = tomllib.load(file)
+ports, devices = route.flatten(NETLIST, CELL, record)
+
+layout, top = kit.new_layout(CELL)
+rows = route.place_rows(layout, CELL, devices, PLACEMENT)
+size = route.route(top, rows, ports, ring="vss")
+print(f"{CELL}: {len(devices)} devices in {len(rows)} rows, {size.width():.2f} x {size.height():.2f} um")
+kit.save(layout, OUTPUT)
