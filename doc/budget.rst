@@ -20,3 +20,20 @@ The table below gives the measured cost of each item that runs in CI at this ste
      - 0.24
      - 10 (all cells)
      - ``signoff run signoff/pll.toml --only drc,lvs,pex`` under ``/usr/bin/time``: 6.0 s wall, 13.0 s user, 1.3 s system
+   * - ``tune``, 4 corners, 16 points of 35 ns each, extracted ``vco``
+     - 20.8
+     - 8 (``tune``, ``cp``, ``droop`` and ``divider``)
+     - ``signoff run signoff/pll.toml`` at the commit that made the VCO latches half-strength, on 8 cores: 5 min 14 s wall, 20 min 48 s user for the whole run, nearly all of it the 64 ngspice runs
+   * - ``make test``
+     - 0.4
+     - 10 (builds and tests)
+     - pytest in ``.ci/run`` on 2 cores: 24.8 s wall
+   * - Whole ``.ci/run`` on a clean clone
+     - 23.6
+     - 120
+     - clean clone of the same commit, ``taskset -c 0,1``, empty ``HOME``: 12 min 31 s wall, 23 min 37 s user, venv install included
+
+2. Overrun
+==========
+
+The ``tune`` bench alone costs 20.8 core-minutes against the 8 that the plan gives to four benches. Each point of the extracted ring costs 10 to 27 s of one core, because the ring runs at up to 2.5 GHz under a largest step of 10 ps and the run lasts 35 ns, which the bias needs to settle (the frequency moved by 7 % between 9 ns and 13 ns after the supply ramp). A largest step of 20 ps cut the cost of a point by 10 to 45 % but read the frequency up to 1.1 % low at 2.47 GHz, so it was not taken. The whole CI run still ends in 12.5 minutes on 2 cores. Later benches must be budgeted against what is left, 96 core-minutes.
