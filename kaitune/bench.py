@@ -7,6 +7,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 from kaitune import spec
@@ -123,3 +124,20 @@ def run(deck_text, corner, folder, netlists=(), params=None, expect=(), seed=SEE
     if result.returncode != 0:
         raise BenchError(folder, f"ngspice exited with {result.returncode}")
     return parse(log, folder, expect)
+
+
+# ------------------------------------------------------------------------------
+# Post steps of sign-off benches
+# ------------------------------------------------------------------------------
+
+def post_step(bench_name, arguments, compute):
+    """Print compute(run folder) as figures; any failure exits non-zero with its reason."""
+    folder = Path(arguments[0] if arguments else os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        result = compute(folder)
+    except (BenchError, ValueError) as error:
+        print(f"{bench_name}: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.4g}")
+    return 0

@@ -3,7 +3,6 @@
 # ==============================================================================
 
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -84,15 +83,9 @@ def figures(folder):
 # ------------------------------------------------------------------------------
 
 def main(arguments):
-    folder = Path(arguments[0] if arguments else os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        result = figures(folder)
-    except ValueError as error:
-        print(f"cp: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.4g}")
-    return 0
+    from kaitune import bench
+
+    return bench.post_step("cp", arguments, figures)
 
 
 if __name__ == "__main__":

@@ -3,7 +3,6 @@
 # ==============================================================================
 
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -89,23 +88,19 @@ def figures(values):
 # Post step of the tune bench
 # ------------------------------------------------------------------------------
 
+def from_log(folder):
+    from kaitune import bench
+
+    log = Path(folder) / "run.log"
+    if not log.is_file():
+        raise ValueError(f"no run.log in {folder}")
+    return figures(bench.parse(log.read_text(errors="replace"), folder))
+
+
 def main(arguments):
     from kaitune import bench
 
-    folder = Path(arguments[0] if arguments else os.environ.get("SIGNOFF_DIR", "."))
-    log = folder / "run.log"
-    if not log.is_file():
-        print(f"tune: no run.log in {folder}", file=sys.stderr)
-        return 1
-    try:
-        values = bench.parse(log.read_text(errors="replace"), folder)
-        result = figures(values)
-    except (bench.BenchError, ValueError) as error:
-        print(f"tune: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.4g}")
-    return 0
+    return bench.post_step("tune", arguments, from_log)
 
 
 if __name__ == "__main__":

@@ -4,17 +4,11 @@
 
 import os
 import sys
-import tomllib
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path[:0] = [HERE, os.path.dirname(os.path.dirname(HERE))]
 import kit
 import route
-
-CELL    = "cp"
-NETLIST = globals().get("netlist", "netlist/cp.spice")
-RECORD  = globals().get("record", "kaitune/records/cp.toml")
-OUTPUT  = globals().get("out", "build/gds/cp.gds")
 
 # ----------------------------------------------------------------------------
 # Mirror arrays
@@ -71,12 +65,4 @@ PLACEMENT = [
 # Build
 # ----------------------------------------------------------------------------
 
-with open(RECORD, "rb") as file:
-    record = tomllib.load(file)
-ports, devices = route.flatten(NETLIST, CELL, record)
-
-layout, top = kit.new_layout(CELL)
-rows = route.place_rows(layout, CELL, devices, PLACEMENT)
-size = route.route(top, rows, ports, ring="vss")
-print(f"{CELL}: {len(devices)} devices in {len(rows)} rows, {size.width():.2f} x {size.height():.2f} um")
-kit.save(layout, OUTPUT)
+route.build("cp", PLACEMENT, *route.inputs(globals(), "cp"), ring="vss")

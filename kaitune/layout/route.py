@@ -2,6 +2,8 @@
 # route.py  Row and channel placer and router for analog cells
 # ============================================================================
 
+import tomllib
+
 import klayout.db as db
 
 import kit
@@ -611,3 +613,25 @@ def route(top, rows, ports, widths=None, ring=None):
                 narrow={"Metal1": "y", "Metal2": "x", "Metal3": "x", "Metal4": "x"})
         kit.wire(top, "Metal4", [(trunks[ring], level), (trunks[ring], min(reach[ring]))])
     return top.dbbox()
+
+
+# ----------------------------------------------------------------------------
+# A whole cell
+# ----------------------------------------------------------------------------
+
+
+def inputs(namespace, cell):
+    """Netlist, record and GDS paths, from -rd arguments or the project's defaults."""
+    return (namespace.get("netlist", f"netlist/{cell}.spice"), namespace.get("record", f"kaitune/records/{cell}.toml"),
+            namespace.get("out", f"build/gds/{cell}.gds"))
+
+
+def build(cell, placement, netlist_path, record_path, output, ring=None):
+    with open(record_path, "rb") as file:
+        record = tomllib.load(file)
+    ports, devices = flatten(netlist_path, cell, record)
+    layout, top = kit.new_layout(cell)
+    rows = place_rows(layout, cell, devices, placement)
+    size = route(top, rows, ports, ring=ring)
+    print(f"{cell}: {len(devices)} devices in {len(rows)} rows, {size.width():.2f} x {size.height():.2f} um")
+    kit.save(layout, output)

@@ -4,17 +4,10 @@
 
 import os
 import sys
-import tomllib
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path[:0] = [HERE, os.path.dirname(os.path.dirname(HERE))]
-import kit
 import route
-
-CELL    = "vco"
-NETLIST = globals().get("netlist", "netlist/vco.spice")
-RECORD  = globals().get("record", "kaitune/records/vco.toml")
-OUTPUT  = globals().get("out", "build/gds/vco.gds")
 
 # ----------------------------------------------------------------------------
 # Placement, rows from the bottom up
@@ -63,12 +56,4 @@ PLACEMENT = [
 # Build
 # ----------------------------------------------------------------------------
 
-with open(RECORD, "rb") as file:
-    record = tomllib.load(file)
-ports, devices = route.flatten(NETLIST, CELL, record)
-
-layout, top = kit.new_layout(CELL)
-rows = route.place_rows(layout, CELL, devices, PLACEMENT)
-size = route.route(top, rows, ports)
-print(f"{CELL}: {len(devices)} devices in {len(rows)} rows, {size.width():.2f} x {size.height():.2f} um")
-kit.save(layout, OUTPUT)
+route.build("vco", PLACEMENT, *route.inputs(globals(), "vco"))
