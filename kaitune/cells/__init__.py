@@ -10,7 +10,7 @@ from kaitune import records
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 NETLISTS = ROOT / "netlist"
-CELLS = ("vco",)
+CELLS = ("vco", "cp")
 
 
 def netlist_text(cell):
