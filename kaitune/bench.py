@@ -19,7 +19,7 @@ SEED = 1
 
 VALUE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)(.*)$")
 EXTRA = re.compile(r"^(\s+[a-z]+=\s*\S+)*\s*$")
-ERROR = re.compile(r"\berror\b", re.IGNORECASE)
+ERROR = re.compile(r"\berror\b|is not available or has zero length", re.IGNORECASE)
 MEASURE_FAILED = re.compile(r"^\s*meas\w*\s+\w+\s+(\w+)\s.*\bfailed!", re.IGNORECASE)
 MEASURE_ERROR = re.compile(r"\berror:\s*measure\s+(\w+)", re.IGNORECASE)
 

@@ -40,6 +40,11 @@ def test_ngspice_error(tmp_path):
         bench.run(deck("bench_error.sp"), "tt", tmp_path / "error")
 
 
+def test_missing_vector(tmp_path):
+    with pytest.raises(bench.BenchError, match="ngspice error"):
+        bench.run(deck("bench_missing_vector.sp"), "tt", tmp_path / "vector")
+
+
 def test_failed_measure(tmp_path):
     with pytest.raises(bench.BenchError, match="measure never failed"):
         bench.run(deck("bench_failed_measure.sp"), "tt", tmp_path / "measure")
