@@ -9,11 +9,11 @@ export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-CELLS    := vco
+CELLS    := vco cp
 NETLISTS := $(CELLS:%=netlist/%.spice)
 LAYOUTS  := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: run test venv netlists layouts views signoff clean
+.PHONY: run test venv netlists layouts views layout-checks signoff clean
 
 # ------------------------------------------------------------------------------
 # Main targets
@@ -61,6 +61,13 @@ views: venv
 	for cell in $(CELLS); do \
 	  KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r kaitune/layout/$$cell.py -rd out=build/gds/$$cell.gds || exit 1; \
 	done
+
+# Common centroid, dummies and guard ring of the charge pump's mirrors
+layout-checks: | venv
+	$(PY) -m kaitune.layout.centroid build/gds/cp.gds cp \
+	  --group up_a=pu0,pu1,pu2,pu3 --group up_b=pu4,pu5,pu6,pu7 --group up_rep=pr0,pr1,pr2,pr3
+	$(PY) -m kaitune.layout.centroid build/gds/cp.gds cp \
+	  --group dn_a=nd0,nd1,nd2,nd3 --group dn_b=nd4,nd5,nd6,nd7 --group dn_rep=nr0,nr1,nr2,nr3
 
 clean:
 	rm -rf build

@@ -40,7 +40,7 @@ The plan was reviewed before design work began, and ten findings (R1 to R10) cha
      - A replica-matched charge pump gives 1.8 uA at vctrl = 5 mV at slow_hot, so the loop barely starts from a discharged filter.
      - high
      - vctrl is precharged to mid-range while resetb is low.
-     - ``cp`` sweep printing Iup near 0 V (step 2) and ``lock`` from power-up at slow_hot (step 6), not built yet.
+     - ``cp`` sweep printing Iup at 0 V and 10 mV at every corner (built: 48.8 uA at slow_hot on the extracted layout), and ``lock`` from power-up at slow_hot (step 6, not built yet).
    * - R6
      - A resynch or wake during the three steps of sleep entry matched no state's exit, so the loop slept for good.
      - high
@@ -60,7 +60,7 @@ The plan was reviewed before design work began, and ten findings (R1 to R10) cha
      - The droop budget rested on leakage figures that the kit does not give, and a longer lv nmos leaks more.
      - medium
      - A per-contributor budget of 10 nA, idle-branch nodes held at vctrl, thin-oxide gate area on vctrl at most 4 um2, thick-oxide precharge switch.
-     - ``droop`` printing each contributor (step 10, not built yet). The VCO keeps its thin-oxide gate area on vctrl within its share, as section 2 of the datasheet gives.
+     - ``droop`` printing each contributor (step 10, not built yet). The ``cp`` bench prints the charge pump's idle leakage into ``cp_out`` at 0.3, 0.6 and 0.9 V (built: at most 0.46 nA at fast_hot against its 4 nA share), and the VCO and charge pump keep 2.6 um2 and 1.2 um2 of thin-oxide gate on vctrl (``tests/test_cells.py`` for the VCO).
    * - R10
      - The first plan's steps held two to four issues of work each.
      - medium

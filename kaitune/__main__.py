@@ -6,7 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from kaitune import bench, cells, tune
+from kaitune import bench, cells, cp, tune
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "runs"
@@ -52,6 +52,13 @@ def run(arguments):
     point = vco_point(arguments.corner, netlist, BUILD / f"vco_point_{arguments.corner}", code, vctrl)
     print(f"  1.2 GHz in band {code} at vctrl {vctrl:.3f} V (interpolated): "
           f"{point['freq_ghz']:.4f} GHz, {point['idd_ma']:.3f} mA")
+
+    folder = BUILD / f"cp_{arguments.corner}"
+    values = bench.run((ROOT / "benches" / "cp.sp").read_text(), arguments.corner, folder,
+                       netlists=[ROOT / "netlist" / "cp.spice"], expect=["idle_supply_ua"])
+    print(f"cp at {arguments.corner}")
+    for name, value in {**cp.figures(folder), **values}.items():
+        print(f"  cp.{name} = {value:.4g}")
     return 0
 
 

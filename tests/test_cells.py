@@ -43,3 +43,11 @@ def test_record_sizes_reach_the_netlist(cell):
 def test_vco_gate_area_on_vctrl():
     text = (ROOT / "netlist" / "vco.spice").read_text()
     assert checks.vctrl_gate_area(text, "vco") <= checks.VCTRL_GATE_LIMIT_UM2
+
+
+def test_gate_area_on_the_filter_node_of_vco_and_cp():
+    # vctrl of the VCO and cp_out of the charge pump are one node in the loop
+    vco = checks.thin_gate_area_um2((ROOT / "netlist" / "vco.spice").read_text(), "vco", "vctrl")
+    pump = checks.thin_gate_area_um2((ROOT / "netlist" / "cp.spice").read_text(), "cp", "cp_out")
+    assert pump == pytest.approx(1.2)
+    assert vco + pump <= checks.VCTRL_GATE_LIMIT_UM2

@@ -34,7 +34,12 @@ def bias(sizes):
         ("nf0",  "nmos", ["vfb", "vfb", "vss", "vss"]),
         *units(sizes, "na", "nmos", ["vbp", "vfb", "vss", "vss"]),
         ("nv0",  "nmos", ["vfb", "vref", "vss", "vss"]),
-        ("rdeg", "rppd", ["vref", "vss", "vss"]),
+
+        # the reference resistor in four straight segments, which the layout lays in rows
+        ("rdeg0", "rppd", ["vref", "r1", "vss"]),
+        ("rdeg1", "rppd", ["r1", "r2", "vss"]),
+        ("rdeg2", "rppd", ["r2", "r3", "vss"]),
+        ("rdeg3", "rppd", ["r3", "vss", "vss"]),
 
         # start-up
         ("su0",  "pmos", ["start", "vss", "vdd", "vdd"]),

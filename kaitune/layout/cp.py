@@ -16,12 +16,12 @@ import route
 
 # Each mirror holds three groups of four units, laid out A B C C B A twice so that all three
 # share one centre, with a shorted dummy at each end of a row. The pmos mirror is one row with
-# the bias pair pa0/pb0 at its centre; the longer nmos units take two rows, one above the other.
+# the four bias units at its centre; the longer nmos units take two rows, one above the other.
 UP       = [["pu0", "pu1", "pu2", "pu3"], ["pu4", "pu5", "pu6", "pu7"]]
 UP_REP   = ["pr0", "pr1", "pr2", "pr3"]
 DOWN     = [["nd0", "nd1", "nd2", "nd3"], ["nd4", "nd5", "nd6", "nd7"]]
 DOWN_REP = ["nr0", "nr1", "nr2", "nr3"]
-BIAS     = ["bias.pa0", "bias.pb0"]
+BIAS     = ["bias.pc0", "bias.pa0", "bias.pb0", "bias.pd0"]
 
 
 def symmetric(first, second, third, left, right):
@@ -44,9 +44,10 @@ def amplifiers(devices):
 
 
 PLACEMENT = [
-    ("cmim", ["cer", "cbf"]),
-    ("rppd", ["bias.rdeg"]),
-    ("nmos", ["bias.nb0", "bias.na0", "bias.na1", "bias.na2", "bias.na3", "bias.su1", "bias.su2",
+    ("cmim", ["cer", "cbf", "cdv"]),
+    ("rppd", ["bias.rdeg0", "bias.rdeg1"]),
+    ("rppd", ["bias.rdeg2", "bias.rdeg3"]),
+    ("nmos", ["bias.nb0", "bias.nf0", "bias.na0", "bias.na1", "bias.nv0", "bias.su1", "bias.su2",
               "err.tn0", "buf.tn0"]),
     ("nmos", [f"bon{index}" for index in range(10)]),
     ("nmos", amplifiers(OTA_N)),
@@ -55,8 +56,10 @@ PLACEMENT = [
     ("pmos", amplifiers(OTA_P) + ["bias.su0", "bop0", "bop1"]),
     ("nmos", [kit.DUMMY] + symmetric(*DOWN, DOWN_REP, 0, 1) + [kit.DUMMY]),
     ("nmos", [kit.DUMMY] + symmetric(*DOWN, DOWN_REP, 2, 3) + [kit.DUMMY]),
-    ("nmos", ["sdn0", "sdn1", "sds0", "sds1", "srn0", "iu1n", "iu2n", "id1n", "id2n"], "flipped"),
-    ("pmos", ["sup0", "sup1", "sus0", "sus1", "srp0", "iu1p", "iu2p", "id1p", "id2p"]),
+    ("nmos", ["sdn0", "sdn1", "sds0", "sds1", "srn0"], "flipped"),
+    ("pmos", ["sup0", "sup1", "sus0", "sus1", "srp0"]),
+    ("nmos", ["iu1n", "iu2n", "tun", "iu3n", "iu4n", "id1n", "id2n", "tdn", "id3n", "id4n"]),
+    ("pmos", ["iu1p", "iu2p", "tup", "iu3p", "iu4p", "id1p", "id2p", "tdp", "id3p", "id4p"]),
     ("pmos", [kit.DUMMY] + symmetric(*UP, UP_REP, 0, 1) + BIAS + symmetric(*UP, UP_REP, 2, 3) + [kit.DUMMY],
      "flipped"),
 ]

@@ -2,7 +2,7 @@
 
 kaitune is a Python sizing tool for charge-pump PLLs on the IHP SG13G2 1.2 V CMOS process. It sizes the loop, generates every netlist with Hdl21 and every layout with klayout.db on the kit's SG13_dev PCells, and characterises the result in batch ngspice at every corner of the specification. The figures it scores are the ones that decide a clock PLL: KVCO in transient, charge-pump up/down mismatch over the control range, and leakage on the filter node while half of the loop sleeps.
 
-The tool is proved on one design, the power-gated 1.2 GHz loop after "Power Efficient, Low Noise 2-5 GHz Phase Locked Loop". The first block built is the VCO.
+The tool is proved on one design, the power-gated 1.2 GHz loop after "Power Efficient, Low Noise 2-5 GHz Phase Locked Loop". The blocks built so far are the VCO and the charge pump, each with its layout. `doc/datasheet.rst` gives their figures and `signoff/pending` lists what is not built yet.
 
 ## 1. Set-up and use
 
@@ -13,9 +13,9 @@ Two commands do all set-up on a fresh machine with the kit in `$PDK_ROOT` (defau
 | `make run`  | creates the venv in `.venv`, builds the default design's netlists and layouts, runs the short benches at tt and prints the figures |
 | `make test` | creates the venv if needed and runs the tests with pytest                                   |
 
-Other targets are `make netlists`, `make layouts` (GDS into `build/gds`, never committed) and `make signoff`.
+Other targets are `make netlists`, `make layouts` (GDS into `build/gds`, never committed), `make views` (both, whatever is on disk), `make layout-checks` (common centroid, dummies and guard ring of the charge pump's mirrors) and `make signoff`. `.venv/bin/python -m kaitune run --netlist build/signoff/pll/netlists/vco.spice` repeats the VCO benches on the extracted netlist that a sign-off run leaves.
 
-The venv holds hdl21, ihp-hdl21, numpy, scipy, optuna and pytest at the versions pinned in `requirements.txt` and `requirements-lock.txt`. Every ngspice run has its own folder under `build/runs`, one thread and a fixed seed, and a failed run, an ngspice error or a missing measure is an error.
+The venv holds hdl21, ihp-hdl21, numpy, scipy, optuna, pytest and the klayout module (for the layout checker) at the versions pinned in `requirements.txt` and `requirements-lock.txt`. Every ngspice run has its own folder under `build/runs`, one thread and a fixed seed, and a failed run, an ngspice error or a missing measure is an error.
 
 ## 2. Sign-off
 
