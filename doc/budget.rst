@@ -24,10 +24,18 @@ The table below gives the measured cost of each item that runs in CI at this ste
      - 20.8
      - 8 (``tune``, ``cp``, ``droop`` and ``divider``)
      - ``signoff run signoff/pll.toml`` at the commit that made the VCO latches half-strength, on 8 cores: 5 min 14 s wall, 20 min 48 s user for the whole run, nearly all of it the 64 ngspice runs
+   * - ``cp``, 4 corners and 30 mismatch samples, extracted ``cp``
+     - 1.7
+     - 4 (30 samples) and part of the 8 above
+     - one run of the deck at slow_hot on the extracted netlist of ``signoff run signoff/pll.toml``: 3.1 s of one core, times 34 runs
+   * - Fault ``cp_half_mirror``: copy, ``make views``, the ``cp_mismatch`` row at 4 corners
+     - under 1
+     - 14 (all fault reruns)
+     - the faults check of the same sign-off run: 13 s wall on 8 cores
    * - ``make test``
-     - 0.4
+     - 0.8
      - 10 (builds and tests)
-     - pytest in ``.ci/run`` on 2 cores: 24.8 s wall
+     - pytest on 8 cores, one worker: 48 s wall, of which the charge-pump pulse test takes about 30 s
    * - Whole ``.ci/run`` on a clean clone
      - 23.6
      - 120
