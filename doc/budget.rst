@@ -36,12 +36,16 @@ The table below gives the measured cost of each item that runs in CI at this ste
      - 0.8
      - 10 (builds and tests)
      - pytest on 8 cores, one worker: 48 s wall, of which the charge-pump pulse test takes about 30 s
-   * - Whole ``.ci/run`` on a clean clone
+   * - Whole ``.ci/run`` on a clean clone, VCO only
      - 23.6
      - 120
-     - clean clone of the same commit, ``taskset -c 0,1``, empty ``HOME``: 12 min 31 s wall, 23 min 37 s user, venv install included
+     - clean clone of the commit that made the VCO latches half-strength, ``taskset -c 0,1``, empty ``HOME``: 12 min 31 s wall, 23 min 37 s user, venv install included
+   * - Whole ``.ci/run`` on a clean clone, VCO, charge pump and fault
+     - 20.6
+     - 120
+     - clean clone of the commit that added the charge-pump start-up test, ``taskset -c 0,1``, empty ``HOME``: 11 min 21 s wall, 20 min 38 s user; DRC took 249 s of wall time there, sharing the two cores with the benches
 
 2. Overrun
 ==========
 
-The ``tune`` bench alone costs 20.8 core-minutes against the 8 that the plan gives to four benches. Each point of the extracted ring costs 10 to 27 s of one core, because the ring runs at up to 2.5 GHz under a largest step of 10 ps and the run lasts 35 ns, which the bias needs to settle (the frequency moved by 7 % between 9 ns and 13 ns after the supply ramp). A largest step of 20 ps cut the cost of a point by 10 to 45 % but read the frequency up to 1.1 % low at 2.47 GHz, so it was not taken. The whole CI run still ends in 12.5 minutes on 2 cores. Later benches must be budgeted against what is left, 96 core-minutes.
+The ``tune`` bench alone costs 20.8 core-minutes against the 8 that the plan gives to four benches. Each point of the extracted ring costs 10 to 27 s of one core, because the ring runs at up to 2.5 GHz under a largest step of 10 ps and the run lasts 35 ns, which the bias needs to settle (the frequency moved by 7 % between 9 ns and 13 ns after the supply ramp). A largest step of 20 ps cut the cost of a point by 10 to 45 % but read the frequency up to 1.1 % low at 2.47 GHz, so it was not taken. The whole CI run still ends in about 12 minutes on 2 cores. User time differs between the two whole runs by more than the charge pump's share, so those two figures are good to about 15 %. Later benches must be budgeted against what is left, 96 core-minutes.
