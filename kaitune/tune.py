@@ -12,11 +12,11 @@ VCTRL_HIGH = 0.9
 TARGET = (1.0e9, 1.4e9)
 
 
-def _frequency(value):
+def _positive(value, what="frequency"):
     if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise ValueError(f"frequency {value!r} is not a number")
+        raise ValueError(f"{what} {value!r} is not a number")
     if not math.isfinite(value) or value <= 0:
-        raise ValueError(f"frequency {value!r} is not a positive finite number")
+        raise ValueError(f"{what} {value!r} is not a positive finite number")
     return float(value)
 
 
@@ -28,7 +28,7 @@ def cover_pct(bands, low=TARGET[0], high=TARGET[1]):
     for band in bands:
         if len(band) != 2:
             raise ValueError(f"band {band!r} needs exactly two frequencies")
-        first, second = (_frequency(value) for value in band)
+        first, second = (_positive(value) for value in band)
         intervals.append((min(first, second), max(first, second)))
     intervals.sort()
 
@@ -50,7 +50,7 @@ def band_frequencies(values):
         missing = [name for name in names if name not in values]
         if missing:
             raise ValueError(f"tune bench printed no {', '.join(missing)}")
-        bands.append(tuple(_frequency(values[name]) * 1e9 for name in names))
+        bands.append(tuple(_positive(values[name]) * 1e9 for name in names))
     return bands
 
 
@@ -74,7 +74,7 @@ def output_swings(values):
     missing = [name for name in names if name not in values]
     if missing:
         raise ValueError(f"tune bench printed no {', '.join(missing)}")
-    return [_frequency(values[name]) for name in names]
+    return [_positive(values[name], "swing") for name in names]
 
 
 def figures(values):

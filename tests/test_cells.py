@@ -51,3 +51,10 @@ def test_gate_area_on_the_filter_node_of_vco_and_cp():
     pump = checks.thin_gate_area_um2((ROOT / "netlist" / "cp.spice").read_text(), "cp", "cp_out")
     assert pump == pytest.approx(1.2)
     assert vco + pump <= checks.VCTRL_GATE_LIMIT_UM2
+
+
+def test_bent_resistor_is_refused():
+    from kaitune.cells import devices
+
+    with pytest.raises(ValueError, match="bent rppd"):
+        devices.device("rppd", {"w": 0.5, "l": 37, "b": 3})

@@ -5,20 +5,7 @@
 import hdl21 as h
 from hdl21.prefix import µ
 from ihp_hdl21.primitives import primitives as kit
-from vlsirtools import SpiceType
 
-
-@h.paramclass
-class BentResistorParams:
-    w = h.Param(dtype=h.Scalar, desc="Width")
-    l = h.Param(dtype=h.Scalar, desc="Length of one segment")
-    b = h.Param(dtype=int, desc="Number of bends", default=0)
-    m = h.Param(dtype=int, desc="Multiplier", default=1)
-
-
-# ihp-hdl21's rppd has no bend count, which the kit's model and PCell both take
-BENT_RPPD = h.ExternalModule(domain="ihp", name="rppd", port_list=[h.Port(name=name) for name in ("p", "n", "b")],
-                             paramtype=BentResistorParams, spicetype=SpiceType.SUBCKT)
 
 TERMINALS = {
     "nmos": ("d", "g", "s", "b"),
@@ -39,9 +26,10 @@ def device(kind, size):
     if kind in ("hvnmos", "hvpmos"):
         model = kit.HV_NMOS if kind == "hvnmos" else kit.HV_PMOS
         return model(kit.IhpMosHvParams(w=width, l=length, ng=int(size.get("ng", 1))))
-    if kind == "rppd" and size.get("b", 0):
-        return BENT_RPPD(BentResistorParams(w=width, l=length, b=int(size["b"])))
     if kind == "rppd":
+        # ihp-hdl21's rppd has no bend count, and the layout rows draw straight resistors
+        if size.get("b", 0):
+            raise ValueError("a bent rppd is not supported; give straight segments in series")
         return kit.RPPD(kit.IhpResParams(w=width, l=length))
     if kind == "cmim":
         return kit.CAP_CMIM(kit.IhpCapParams(w=width, l=length))
