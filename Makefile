@@ -9,7 +9,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-CELLS    := vco cp
+CELLS    := vco cp lpf
 NETLISTS := $(CELLS:%=netlist/%.spice)
 LAYOUTS  := $(CELLS:%=build/gds/%.gds)
 

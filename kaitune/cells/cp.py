@@ -2,19 +2,9 @@
 # kaitune/cells/cp.py        Replica-matched charge pump with its own bias
 # ==============================================================================
 
-import re
-
-from kaitune.cells.devices import module
+from kaitune.cells.devices import module, units
 
 PORTS = ["vdd", "vss", "up", "dn", "cp_out"]
-
-
-def units(sizes, prefix, kind, nets):
-    """One row per unit device of an array, as many as the record lists under prefix0, prefix1, ..."""
-    names = sorted((name for name in sizes if re.fullmatch(rf"{prefix}\d+", name)), key=lambda name: int(name[len(prefix):]))
-    if not names:
-        raise ValueError(f"the record has no units {prefix}0, {prefix}1, ...")
-    return [(name, kind, nets) for name in names]
 
 
 # ------------------------------------------------------------------------------

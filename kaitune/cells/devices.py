@@ -2,6 +2,8 @@
 # kaitune/cells/devices.py   Kit devices and modules built from tables
 # ==============================================================================
 
+import re
+
 import hdl21 as h
 from hdl21.prefix import µ
 from ihp_hdl21.primitives import primitives as kit
@@ -63,3 +65,11 @@ def module(name, ports, instances, sizes, children=None):
             raise ValueError(f"{name}.{instance}: {len(nets)} nets for {len(terminals)} terminals")
         cell.add(call(**{terminal: signal(net) for terminal, net in zip(terminals, nets)}), name=instance)
     return cell
+
+
+def units(sizes, prefix, kind, nets):
+    """One row per unit device of an array, as many as the record lists under prefix0, prefix1, ..."""
+    names = sorted((name for name in sizes if re.fullmatch(rf"{prefix}\d+", name)), key=lambda name: int(name[len(prefix):]))
+    if not names:
+        raise ValueError(f"the record has no units {prefix}0, {prefix}1, ...")
+    return [(name, kind, nets) for name in names]
