@@ -19,7 +19,9 @@ LAYOUTS  := $(CELLS:%=build/gds/%.gds)
 # Main targets
 # ------------------------------------------------------------------------------
 
-run: venv netlists layouts
+run: venv
+	$(PY) -m kaitune size
+	$(MAKE) netlists layouts
 	$(PY) -m kaitune run
 
 test: venv
@@ -45,7 +47,7 @@ $(VENV)/.installed: requirements.txt requirements-lock.txt
 
 netlists: $(NETLISTS)
 
-netlist/%.spice: kaitune/cells/%.py kaitune/records/%.toml kaitune/cells/__init__.py | venv
+netlist/%.spice: kaitune/cells/%.py kaitune/records/%.toml kaitune/cells/__init__.py kaitune/cells/devices.py | venv
 	$(PY) -m kaitune build $*
 
 layouts: $(LAYOUTS)

@@ -6,7 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from kaitune import bench, cells, cp, tune
+from kaitune import bench, cells, cp, size, tune
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "runs"
@@ -68,6 +68,8 @@ def main(argv=None):
     command = commands.add_parser("build", help="write the netlists of the cells")
     command.add_argument("cells", nargs="*")
     command.set_defaults(action=build)
+    command = commands.add_parser("size", help="size the loop and filter of the default target")
+    command.set_defaults(action=lambda arguments: size.main())
     command = commands.add_parser("run", help="short benches of the default design")
     command.add_argument("--corner", default="tt")
     command.add_argument("--netlist", default=str(ROOT / "netlist" / "vco.spice"),

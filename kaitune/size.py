@@ -1,0 +1,415 @@
+# ==============================================================================
+# kaitune/size.py            Loop and filter sizing scored per corner
+# ==============================================================================
+
+import math
+import re
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from kaitune import acquire, bench, devices, loop, records, spec, tune
+
+MEASURED = records.FOLDER / "measured.toml"
+COMMAND = "kaitune size"
+
+# ------------------------------------------------------------------------------
+# Target
+# ------------------------------------------------------------------------------
+
+
+@dataclass(frozen=True)
+class Target:
+    bandwidth: float = 4e6        # Hz, open-loop unity gain
+    phase_margin: float = 60.0    # deg
+    icp: float = 50e-6            # A, the charge pump's current
+    kvco: float = 0.8e9           # Hz/V, the middle of the specified range
+    n: int = 8
+    fref: float = 150e6           # Hz
+    kvco_range: tuple = (0.5e9, 1.0e9)
+    icp_spread: float = 0.25
+    pm_floor: float = 54.0        # deg over the KVCO range and Icp spread
+    count: int = 64               # reference periods of precharge after resetb
+    settle_mv: float = 5.0        # precharge within this of the mid rail
+
+
+TARGET = Target()
+
+# ------------------------------------------------------------------------------
+# Kit passives
+# ------------------------------------------------------------------------------
+
+SHEET_TYPICAL = 260.0     # Ohm per square of rppd, res_typ
+END_RPPD      = 35.0      # Ohm um at each end of an rppd
+WIDTH_BIAS    = 0.006     # um added to the drawn width of an rppd
+MIM_AREA      = 1.5e-3    # pF/um2, cap_typ
+MIM_EDGE      = 40e-6     # pF/um
+R_WIDTH       = 1.0       # um
+C1_UNITS      = 4
+GRID          = 0.05      # um, capacitor sides
+
+
+def _kit_parameter(library, section, name):
+    """A .param of one section of the kit's corner library, such as rsh_rppd in res_wcs."""
+    text = (bench.MODELS / library).read_text(errors="replace")
+    match = re.search(rf"^\.lib\s+{section}\s*$(.*?)^\.endl", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not match:
+        raise ValueError(f"the kit's {library} has no section {section}")
+    value = re.search(rf"{name}\s*=\s*([-\d.eE+*]+)", match.group(1))
+    if not value:
+        raise ValueError(f"section {section} of {library} sets no {name}")
+    factors = value.group(1).split("*")
+    return math.prod(float(factor) for factor in factors)
+
+
+def passive_scales(corner):
+    """(R, C) of a corner over their typical values, read from the kit."""
+    sheet = _kit_parameter("cornerRES.lib", f"res_{corner.res}", "rsh_rppd")
+    area = _kit_parameter("cornerCAP.lib", f"cap_{corner.cap}", "cap_carea")
+    return sheet / SHEET_TYPICAL, area / (MIM_AREA * 1e-12)
+
+
+# ------------------------------------------------------------------------------
+# Measured blocks
+# ------------------------------------------------------------------------------
+
+
+def measured(path=MEASURED):
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"no measured figures {path}")
+    with open(path, "rb") as file:
+        data = tomllib.load(file)
+    for name in spec.corners():
+        entry = data.get(name)
+        if entry is None:
+            raise ValueError(f"{path.name} has no corner {name}")
+        bands = entry.get("bands", [])
+        if len(bands) != tune.BANDS or any(len(band) != 2 or not 0 < band[0] < band[1] for band in bands):
+            raise ValueError(f"{path.name}: corner {name} needs {tune.BANDS} rising bands of two frequencies")
+        for side in ("iup", "idn"):
+            if len(entry.get(side, [])) != 3 or min(entry[side]) <= 0:
+                raise ValueError(f"{path.name}: corner {name} needs three positive {side} currents")
+    icp = data.get("crossings", {}).get("icp", [])
+    if len(icp) != 2 or min(icp) <= 0:
+        raise ValueError(f"{path.name}: crossings need the lowest and highest Icp")
+    return data
+
+
+def band_kvco(band):
+    """Secant KVCO in Hz/V of a band given in GHz at 0.3 V and 0.9 V."""
+    return (band[1] - band[0]) * 1e9 / (tune.VCTRL_HIGH - tune.VCTRL_LOW)
+
+
+def operating_band(bands):
+    """Band code and vctrl that put 1.2 GHz nearest mid-range, as tune.operating_point."""
+    values = {f"band{code}{level}": band[index] for code, band in enumerate(bands)
+              for index, level in enumerate(("_lo", "_hi"))}
+    return tune.operating_point(values)
+
+
+def _interpolated(points, values):
+    def current(voltage):
+        if voltage <= points[0]:
+            return values[0]
+        for index in range(1, len(points)):
+            if voltage <= points[index]:
+                share = (voltage - points[index - 1]) / (points[index] - points[index - 1])
+                return values[index - 1] + share * (values[index] - values[index - 1])
+        return values[-1]
+    return current
+
+
+# ------------------------------------------------------------------------------
+# Loop values and their corners
+# ------------------------------------------------------------------------------
+
+
+def sized_loop(target=TARGET):
+    return loop.design(target.bandwidth, target.phase_margin, target.icp, target.kvco, target.n, target.fref)
+
+
+def at_corner(sized, corner, icp, kvco):
+    r_scale, c_scale = passive_scales(corner)
+    return loop.Loop(icp=icp, kvco=kvco, n=sized.n, r=sized.r * r_scale, c1=sized.c1 * c_scale,
+                     c2=sized.c2 * c_scale, fref=sized.fref)
+
+
+def score(sized, data):
+    """One row per corner and band code: the loop with that corner's passives, Icp at 0.6 V
+    (mean of up and down) and that band's KVCO."""
+    rows = []
+    for name, corner in spec.corners().items():
+        entry = data[name]
+        icp = 0.5 * (entry["iup"][1] + entry["idn"][1]) * 1e-6
+        for code, band in enumerate(entry["bands"]):
+            model = at_corner(sized, corner, icp, band_kvco(band))
+            rows.append({"corner": name, "band": code, "icp": icp, "kvco": model.kvco,
+                         "bandwidth": loop.unity_gain(model), "pm": loop.phase_margin(model)})
+    return rows
+
+
+def extreme(rows, key, pick):
+    """The row with the least (pick=min) or greatest (pick=max) value of key."""
+    if not rows:
+        raise ValueError("no rows to score")
+    return pick(rows, key=lambda row: row[key])
+
+
+def box(sized, target=TARGET):
+    """Least phase margin over the KVCO range, Icp spread and wcs and bcs passives."""
+    worst = None
+    for name, corner in spec.corners().items():
+        for kvco in target.kvco_range:
+            for share in (1 - target.icp_spread, 1 + target.icp_spread):
+                model = at_corner(sized, corner, target.icp * share, kvco)
+                row = {"corner": name, "kvco": kvco, "icp": model.icp, "pm": loop.phase_margin(model),
+                       "bandwidth": loop.unity_gain(model)}
+                if worst is None or row["pm"] < worst["pm"]:
+                    worst = row
+    return worst
+
+
+def crossings(sized, data):
+    """Least phase margin with the Icp of the crossings and the extreme band KVCOs."""
+    kvcos = [band_kvco(band) for name in spec.corners() for band in data[name]["bands"]]
+    rows = []
+    for name, corner in spec.corners().items():
+        for icp in data["crossings"]["icp"]:
+            for kvco in (min(kvcos), max(kvcos)):
+                model = at_corner(sized, corner, icp * 1e-6, kvco)
+                rows.append({"corner": name, "icp": icp * 1e-6, "kvco": kvco,
+                             "pm": loop.phase_margin(model), "bandwidth": loop.unity_gain(model)})
+    return rows
+
+
+def lock_times(sized, data, target=TARGET):
+    """Model lock time per corner from a precharge to vdd/2, at the band calibration would pick.
+
+    The precharge lasts the controller's count; the bias settles within it, so no further
+    settling time is added. The divider starts in step with the reference and half a
+    period late, and the longer time is kept."""
+    result = {}
+    count_time = target.count / target.fref
+    for name, corner in spec.corners().items():
+        entry = data[name]
+        code, _ = operating_band(entry["bands"])
+        low, high = (value * 1e9 for value in entry["bands"][code])
+        kvco = (high - low) / (tune.VCTRL_HIGH - tune.VCTRL_LOW)
+        icp = 0.5 * (entry["iup"][1] + entry["idn"][1]) * 1e-6
+        model = at_corner(sized, corner, icp, kvco)
+        vco = acquire.linear_vco(model, f0=low, v0=tune.VCTRL_LOW,
+                                 band=(low - kvco * tune.VCTRL_LOW, low + kvco * (corner.vdd - tune.VCTRL_LOW)),
+                                 vdd=corner.vdd)
+        points = [0.3, 0.6, 0.9]
+        up = _interpolated(points, [value * 1e-6 for value in entry["iup"]])
+        down = _interpolated(points, [value * 1e-6 for value in entry["idn"]])
+        worst = None
+        for skew in (0.0, 0.5 / target.fref):
+            time, _ = acquire.lock_time(model, count_time, settle=0.0, vctrl=corner.vdd / 2, vco=vco,
+                                        up=up, down=down, skew=skew, vdd=corner.vdd)
+            if time is None:
+                worst = None
+                break
+            worst = time if worst is None else max(worst, time)
+        result[name] = {"band": code, "kvco": kvco, "time": worst}
+    return result
+
+
+# ------------------------------------------------------------------------------
+# Filter geometry
+# ------------------------------------------------------------------------------
+
+
+def rppd_length(resistance, width=R_WIDTH):
+    """Drawn length in um of a straight rppd of width um at res_typ."""
+    body = resistance - 2 * END_RPPD / width
+    if body <= 0:
+        raise ValueError(f"{resistance:.4g} Ohm is below the two ends of a {width} um rppd")
+    return round(body * (width + WIDTH_BIAS) / SHEET_TYPICAL, 2)
+
+
+def mim_side(capacitance, units=1):
+    """Side in um of each of units square cmim that together give capacitance (F)."""
+    share = capacitance * 1e12 / units
+    side = (-4 * MIM_EDGE + math.sqrt((4 * MIM_EDGE) ** 2 + 4 * MIM_AREA * share)) / (2 * MIM_AREA)
+    return round(round(side / GRID) * GRID, 3)
+
+
+# ------------------------------------------------------------------------------
+# Precharge switch width from the device tables
+# ------------------------------------------------------------------------------
+
+SWITCH_WIDTH   = 40.0     # um of each device of a T-switch, ng 8
+SWITCH_LENGTH  = 0.13
+SWITCH_VDS     = 0.05     # V across an on switch near the end of precharge
+DIVIDER        = {"rt0": {"w": 2, "l": 15}, "rb0": {"w": 2, "l": 15}}
+
+
+def precharge_estimate(width, target=TARGET, corner_name="slow_hot"):
+    """(estimated precharge time in s, on-resistance of one device in Ohm) of C1 through
+    the divider and the two devices of a T-switch, at the corner's passives."""
+    corner = spec.corner(corner_name)
+    r_scale, c_scale = passive_scales(corner)
+    middle = corner.vdd / 2
+    table = devices.table("sg13_lv_nmos", corner_name, SWITCH_LENGTH)
+    current = table.lookup("id_w", corner.vdd - middle, SWITCH_VDS)
+    on = SWITCH_VDS / current / width
+    sides = [SHEET_TYPICAL * r_scale * size["l"] / (size["w"] + WIDTH_BIAS) + 2 * END_RPPD / size["w"]
+             for size in DIVIDER.values()]
+    thevenin = sides[0] * sides[1] / (sides[0] + sides[1])
+    tau = (thevenin + 2 * on) * sized_loop(target).c1 * c_scale
+    return tau * math.log(middle / (target.settle_mv * 1e-3)), on
+
+
+# ------------------------------------------------------------------------------
+# VCO ring currents from the device tables
+# ------------------------------------------------------------------------------
+
+WIRING_FF = 13.0      # fF per ring node, from the extracted layout
+VG        = 0.25      # V on the ring's virtual ground
+SINK_GM_ID = 8.0      # 1/V of the ring's sink mn4
+
+
+def _gate_per_um(table, vgs, vds):
+    return table.lookup("gm_id", vgs, vds) * table.lookup("id_w", vgs, vds) / (2 * math.pi * table.lookup("ft", vgs, vds))
+
+
+def vco_currents(corner_name, frequency):
+    """(node capacitance F, ring current A at frequency, sink width um) of the record's ring.
+
+    Each of the eight ring nodes is charged once a period through the swing vdd - vg, so
+    I = 8 C V f. A node carries the gates of the next stage's inverter and of its own
+    stage's latch, drains taken as half the gates on it, and its wiring."""
+    corner = spec.corner(corner_name)
+    stage = records.load("vco")["vco_stage"]
+    half = corner.vdd / 2
+    nmos = devices.table("sg13_lv_nmos", corner_name, 0.13)
+    pmos = devices.table("sg13_lv_pmos", corner_name, 0.13)
+    gates = (stage["mna"]["w"] + stage["mnlb"]["w"]) * _gate_per_um(nmos, half, half) \
+        + (stage["mpa"]["w"] + stage["mplb"]["w"]) * _gate_per_um(pmos, half, half)
+    node = 1.5 * gates + WIRING_FF * 1e-15
+    swing = corner.vdd - VG
+    current = 8 * node * swing * frequency
+    sink = devices.table("sg13_lv_nmos", corner_name, 0.5)
+    vgs = sink.vgs_for("gm_id", SINK_GM_ID, VG)
+    return node, current, current / sink.lookup("id_w", vgs, VG)
+
+
+# ------------------------------------------------------------------------------
+# Record
+# ------------------------------------------------------------------------------
+
+
+def lpf_record(sized):
+    """The lpf sizing record, read by kaitune/cells/lpf.py and kaitune/layout/lpf.py."""
+    c1_side = mim_side(sized.c1, C1_UNITS)
+    c2_side = mim_side(sized.c2)
+    sizes = {"rz0": {"w": R_WIDTH, "l": rppd_length(sized.r)}}
+    sizes.update({f"cz{index}": {"w": c1_side, "l": c1_side} for index in range(C1_UNITS)})
+    sizes["cs0"] = {"w": c2_side, "l": c2_side}
+    sizes.update(DIVIDER)
+    switch = {"w": SWITCH_WIDTH, "l": SWITCH_LENGTH, "ng": 8}
+    sizes.update({
+        "ip":  {"w": 1, "l": 0.13, "ng": 1},
+        "in":  {"w": 0.5, "l": 0.13, "ng": 1},
+        "ph":  {"w": 20, "l": 0.13, "ng": 4},
+        "nf":  {"w": 10, "l": 0.13, "ng": 2},
+        "sva": switch, "svb": switch, "sca": switch, "scb": switch,
+        "hv":  {"w": 0.3, "l": 1, "ng": 1},
+        "hc":  {"w": 0.3, "l": 1, "ng": 1},
+    })
+    return sizes
+
+
+def _size_text(size):
+    return "{" + ", ".join(f"{key} = {value:g}" for key, value in size.items()) + "}"
+
+
+def record_text(sized, target=TARGET):
+    lines = [
+        "# " + "=" * 78,
+        "# kaitune/records/lpf.toml  Sizing record of the loop filter, sizes in um",
+        "# " + "=" * 78,
+        f"# Generated by kaitune.size ({COMMAND}) from its default target; do not edit.",
+        "",
+        "[loop]",
+        f"bandwidth_mhz = {target.bandwidth / 1e6:g}",
+        f"phase_margin  = {target.phase_margin:g}",
+        f"icp_ua        = {sized.icp * 1e6:g}",
+        f"kvco_ghz_v    = {sized.kvco / 1e9:g}",
+        f"n             = {sized.n}",
+        f"r_kohm        = {sized.r / 1e3:.4f}",
+        f"c1_pf         = {sized.c1 * 1e12:.4f}",
+        f"c2_pf         = {sized.c2 * 1e12:.4f}",
+        "",
+        "[lpf]",
+    ]
+    for name, size in lpf_record(sized).items():
+        lines.append(f"{name:<3} = {_size_text(size)}")
+    return "\n".join(lines) + "\n"
+
+
+def write_record(sized, target=TARGET):
+    path = records.path("lpf")
+    path.write_text(record_text(sized, target))
+    return path
+
+
+# ------------------------------------------------------------------------------
+# Report
+# ------------------------------------------------------------------------------
+
+
+def report(sized, data, target=TARGET):
+    lines = ["loop values"]
+    lines.append(f"  R {sized.r / 1e3:.3f} kOhm   C1 {sized.c1 * 1e12:.2f} pF   C2 {sized.c2 * 1e12:.3f} pF   "
+                 f"Icp {sized.icp * 1e6:g} uA   KVCO {sized.kvco / 1e9:g} GHz/V   N {sized.n}")
+    lines.append(f"  unity gain {loop.unity_gain(sized) / 1e6:.3f} MHz   phase margin {loop.phase_margin(sized):.2f} deg")
+
+    rows = score(sized, data)
+    lines.append("measured corners and bands (extracted VCO and charge pump, passives of the corner)")
+    lines.append(f"  {'figure':<22}{'least':>10}  {'at':<18}{'greatest':>10}  {'at':<18}")
+    for key, label, scale, unit in (("pm", "phase margin", 1, "deg"), ("bandwidth", "unity gain", 1e-6, "MHz"),
+                                    ("kvco", "KVCO", 1e-9, "GHz/V"), ("icp", "Icp", 1e6, "uA")):
+        low, high = extreme(rows, key, min), extreme(rows, key, max)
+        lines.append(f"  {label + ', ' + unit:<22}{low[key] * scale:>10.3f}  {low['corner'] + ' band ' + str(low['band']):<18}"
+                     f"{high[key] * scale:>10.3f}  {high['corner'] + ' band ' + str(high['band']):<18}")
+
+    worst = box(sized, target)
+    lines.append(f"  least phase margin over KVCO {target.kvco_range[0] / 1e9:g} to {target.kvco_range[1] / 1e9:g} GHz/V, "
+                 f"Icp +/-{target.icp_spread * 100:g} %: {worst['pm']:.2f} deg at {worst['corner']} "
+                 f"(KVCO {worst['kvco'] / 1e9:g} GHz/V, Icp {worst['icp'] * 1e6:.1f} uA), floor {target.pm_floor:g} deg")
+    cross = crossings(sized, data)
+    low = extreme(cross, "pm", min)
+    lines.append(f"  least phase margin at the crossings' Icp {data['crossings']['icp'][0]:g} to "
+                 f"{data['crossings']['icp'][1]:g} uA: {low['pm']:.2f} deg at {low['corner']} passives "
+                 f"(Icp {low['icp'] * 1e6:.1f} uA, KVCO {low['kvco'] / 1e9:.3f} GHz/V)")
+
+    lines.append("model lock time from the end of the supply ramp (precharge count included)")
+    for name, entry in lock_times(sized, data, target).items():
+        time = "no lock" if entry["time"] is None else f"{entry['time'] * 1e6:.3f} us"
+        lines.append(f"  {name:<10} band {entry['band']}  KVCO {entry['kvco'] / 1e9:.3f} GHz/V  {time}")
+
+    estimate, on = precharge_estimate(SWITCH_WIDTH, target)
+    lines.append(f"precharge switches {SWITCH_WIDTH:g} um: {on:.0f} Ohm each at slow_hot, "
+                 f"C1 settles in about {estimate * 1e9:.0f} ns (count {target.count / target.fref * 1e9:.0f} ns)")
+
+    record = records.load("vco")["vco"]
+    lines.append("VCO ring from the device tables (record's ring devices)")
+    lines.append(f"  {'corner':<10}{'node fF':>9}{'I at 1.2 GHz, mA':>18}{'I at 1.47 GHz, mA':>19}{'sink W, um':>12}")
+    for name in spec.corners():
+        node, current, _ = vco_currents(name, 1.2e9)
+        _, top, width = vco_currents(name, 1.47e9)
+        lines.append(f"  {name:<10}{node * 1e15:>9.1f}{current * 1e3:>18.3f}{top * 1e3:>19.3f}{width:>12.0f}")
+    lines.append(f"  record: sink mn4 {record['mn4']['w']:g} um")
+    return "\n".join(lines)
+
+
+def main(arguments=None):
+    sized = sized_loop()
+    data = measured()
+    path = write_record(sized)
+    print(report(sized, data))
+    print(f"wrote {path.relative_to(records.FOLDER.parent.parent)}")
+    return 0
