@@ -2,8 +2,9 @@
 .param vheld=0.6
 vdd vdd 0 {vdd}
 vpre pre 0 0
+vdis dis 0 0
 vin vctrl 0 dc {vheld} ac 1
-xdut vdd 0 vctrl pre lpf
+xdut vdd 0 vctrl pre dis lpf
 
 .control
 set num_threads=1

@@ -1,8 +1,9 @@
 * lpf_pre: precharge from a 10 ns supply ramp, then release
-.param tramp=10n trelease=500n
+.param tramp=10n tdischarge=53n trelease=500n
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
 vpre pre 0 pwl(0 0 {tramp} {vdd} {trelease} {vdd} {trelease+100p} 0)
-xdut vdd 0 vctrl pre lpf
+vdis dis 0 pwl(0 0 {tramp} {vdd} {tramp+tdischarge} {vdd} {tramp+tdischarge+100p} 0)
+xdut vdd 0 vctrl pre dis lpf
 
 .control
 set num_threads=1

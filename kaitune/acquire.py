@@ -119,6 +119,8 @@ def run(loop, vctrl=MIDDLE, vc1=None, vco=None, up=None, down=None, reference=No
     count, periods, substeps = _count(count, "lock count"), _count(periods, "periods"), _count(substeps, "substeps")
     headroom = _number(headroom, "headroom", 0)
     low_limit, high_limit = (_number(limit, "runaway limit") for limit in runaway)
+    if not low_limit < high_limit:
+        raise ValueError(f"runaway window {runaway!r} must rise")
     if vco is None:
         vco = linear_vco(loop, vdd=vdd)
     elif not callable(vco):
@@ -128,7 +130,8 @@ def run(loop, vctrl=MIDDLE, vc1=None, vco=None, up=None, down=None, reference=No
 
     def frequency(voltage):
         value = vco(voltage)
-        if not (math.isfinite(value) and value > 0):
+        if isinstance(value, bool) or not isinstance(value, (int, float, np.integer, np.floating)) \
+                or not (math.isfinite(value) and value > 0):
             raise ValueError(f"VCO frequency {value!r} at {voltage:.4f} V is not positive")
         return value
 
@@ -142,6 +145,7 @@ def run(loop, vctrl=MIDDLE, vc1=None, vco=None, up=None, down=None, reference=No
         return (charge + c1 * across) / ctotal
 
     def evolve(charge, across, current, time):
+        """Exact for a held current: Q rises by i t and vctrl - vc1 relaxes to i tau / C2."""
         if tau == 0:
             return charge + current * time, 0.0
         final = current * tau / c2

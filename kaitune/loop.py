@@ -58,8 +58,10 @@ class Loop:
 def design(bandwidth, phase_margin, icp, kvco, n=8, fref=150e6):
     """Loop whose open-loop gain crosses unity at bandwidth (Hz) with phase_margin (degrees).
 
-    The zero and the second pole are placed geometrically about the crossover, so
-    tan(PM) = b / (2 sqrt(1 + b)) with b = C1 / C2."""
+    The zero and the second pole are placed geometrically about the crossover wc, so
+    tan(PM) = b / (2 sqrt(1 + b)) with b = C1 / C2, which gives
+    b = 2 tan(PM) (tan(PM) + sec(PM)), C1 + C2 = Icp KVCO sqrt(1 + b) / (N wc^2),
+    C2 = (C1 + C2) / (1 + b) and R = sqrt(1 + b) / (wc C1)."""
     bandwidth = _positive(bandwidth, "bandwidth")
     icp, kvco, fref = _positive(icp, "icp"), _positive(kvco, "kvco"), _positive(fref, "fref")
     if isinstance(phase_margin, bool) or not isinstance(phase_margin, (int, float)) \
@@ -70,7 +72,7 @@ def design(bandwidth, phase_margin, icp, kvco, n=8, fref=150e6):
                          "charge-pump loop; it must lie above 0 and below 90 deg")
     if bandwidth > fref / BANDWIDTH_DIVISOR:
         raise ValueError(f"a bandwidth of {bandwidth / 1e6:.4g} MHz is above fref/{BANDWIDTH_DIVISOR} "
-                         f"({fref / BANDWIDTH_DIVISOR / 1e6:.4g} MHz), where the linear model no longer holds")
+                         f"({fref / BANDWIDTH_DIVISOR / 1e6:.4g} MHz), where the continuous-time model of the PFD no longer holds")
     if isinstance(n, bool) or not isinstance(n, (int, np.integer)) or n < 1:
         raise ValueError(f"n {n!r} is not a positive whole divide ratio")
 

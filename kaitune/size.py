@@ -23,7 +23,6 @@ class Target:
     bandwidth: float = 4e6        # Hz, open-loop unity gain
     phase_margin: float = 60.0    # deg
     icp: float = 50e-6            # A, the charge pump's current
-    kvco: float = 0.8e9           # Hz/V, the middle of the specified range
     n: int = 8
     fref: float = 150e6           # Hz
     kvco_range: tuple = (0.5e9, 1.0e9)
@@ -45,6 +44,8 @@ WIDTH_BIAS    = 0.006     # um added to the drawn width of an rppd
 MIM_AREA      = 1.5e-3    # pF/um2, cap_typ
 MIM_EDGE      = 40e-6     # pF/um
 R_WIDTH       = 1.0       # um
+R_WIRING      = 110.0     # Ohm of extracted wiring in series with R, at tt
+C2_WIRING     = 0.07e-12  # F of switch junctions and wiring on vctrl, at tt
 C1_UNITS      = 4
 GRID          = 0.05      # um, capacitor sides
 
@@ -125,8 +126,33 @@ def _interpolated(points, values):
 # ------------------------------------------------------------------------------
 
 
-def sized_loop(target=TARGET):
-    return loop.design(target.bandwidth, target.phase_margin, target.icp, target.kvco, target.n, target.fref)
+PM_STEP  = 0.5    # deg
+PM_STEPS = 40
+
+
+def centre_kvco(target=TARGET):
+    """KVCO that puts the nominal loop gain at the geometric centre of the KVCO range and
+    the Icp spread, so the crossover moves equally far down and up."""
+    low, high = target.kvco_range
+    spread = math.sqrt((1 - target.icp_spread) * (1 + target.icp_spread))
+    return math.sqrt(low * high) * spread
+
+
+def sized_loop(target=TARGET, data=None):
+    """The loop of the target at the centred KVCO, its phase margin raised in steps until
+    the worst corner of the box and of the crossings' Icp keeps the floor; a count of
+    steps bounds the search."""
+    data = measured() if data is None else data
+    kvco = centre_kvco(target)
+    margin = target.phase_margin
+    for _ in range(PM_STEPS):
+        sized = loop.design(target.bandwidth, margin, target.icp, kvco, target.n, target.fref)
+        worst = min(box(sized, target)["pm"], extreme(crossings(sized, data), "pm", min)["pm"])
+        if worst >= target.pm_floor:
+            return sized
+        margin += PM_STEP
+    raise ValueError(f"no phase margin from {target.phase_margin:g} to {margin:g} deg keeps "
+                     f"{target.pm_floor:g} deg at the worst corner")
 
 
 def at_corner(sized, corner, icp, kvco):
@@ -304,8 +330,9 @@ def vco_currents(corner_name, frequency):
 def lpf_record(sized):
     """The lpf sizing record, read by kaitune/cells/lpf.py and kaitune/layout/lpf.py."""
     c1_side = mim_side(sized.c1, C1_UNITS)
-    c2_side = mim_side(sized.c2)
-    sizes = {"rz0": {"w": R_WIDTH, "l": rppd_length(sized.r)}}
+    # the extracted cell adds wiring to R and junctions and wiring to C2 (lpf bench at tt)
+    c2_side = mim_side(sized.c2 - C2_WIRING)
+    sizes = {"rz0": {"w": R_WIDTH, "l": rppd_length(sized.r - R_WIRING)}}
     sizes.update({f"cz{index}": {"w": c1_side, "l": c1_side} for index in range(C1_UNITS)})
     sizes["cs0"] = {"w": c2_side, "l": c2_side}
     sizes.update(DIVIDER)
@@ -313,8 +340,11 @@ def lpf_record(sized):
     sizes.update({
         "ip":  {"w": 1, "l": 0.13, "ng": 1},
         "in":  {"w": 0.5, "l": 0.13, "ng": 1},
+        "gp":  {"w": 1, "l": 0.13, "ng": 1},
+        "gn":  {"w": 0.5, "l": 0.13, "ng": 1},
         "ph":  {"w": 20, "l": 0.13, "ng": 4},
         "nf":  {"w": 10, "l": 0.13, "ng": 2},
+        "nd":  {"w": 20, "l": 0.13, "ng": 4},
         "sva": switch, "svb": switch, "sca": switch, "scb": switch,
         "hv":  {"w": 0.3, "l": 1, "ng": 1},
         "hc":  {"w": 0.3, "l": 1, "ng": 1},
@@ -335,7 +365,7 @@ def record_text(sized, target=TARGET):
         "",
         "[loop]",
         f"bandwidth_mhz = {target.bandwidth / 1e6:g}",
-        f"phase_margin  = {target.phase_margin:g}",
+        f"phase_margin  = {loop.phase_margin(sized):.2f}",
         f"icp_ua        = {sized.icp * 1e6:g}",
         f"kvco_ghz_v    = {sized.kvco / 1e9:g}",
         f"n             = {sized.n}",
@@ -361,10 +391,15 @@ def write_record(sized, target=TARGET):
 # ------------------------------------------------------------------------------
 
 
+def _verdict(margin, target):
+    word = "holds" if margin >= target.pm_floor else "BELOW"
+    return f"{word} the {target.pm_floor:g} deg floor"
+
+
 def report(sized, data, target=TARGET):
     lines = ["loop values"]
     lines.append(f"  R {sized.r / 1e3:.3f} kOhm   C1 {sized.c1 * 1e12:.2f} pF   C2 {sized.c2 * 1e12:.3f} pF   "
-                 f"Icp {sized.icp * 1e6:g} uA   KVCO {sized.kvco / 1e9:g} GHz/V   N {sized.n}")
+                 f"Icp {sized.icp * 1e6:g} uA   KVCO {sized.kvco / 1e9:.3f} GHz/V   N {sized.n}")
     lines.append(f"  unity gain {loop.unity_gain(sized) / 1e6:.3f} MHz   phase margin {loop.phase_margin(sized):.2f} deg")
 
     rows = score(sized, data)
@@ -379,12 +414,13 @@ def report(sized, data, target=TARGET):
     worst = box(sized, target)
     lines.append(f"  least phase margin over KVCO {target.kvco_range[0] / 1e9:g} to {target.kvco_range[1] / 1e9:g} GHz/V, "
                  f"Icp +/-{target.icp_spread * 100:g} %: {worst['pm']:.2f} deg at {worst['corner']} "
-                 f"(KVCO {worst['kvco'] / 1e9:g} GHz/V, Icp {worst['icp'] * 1e6:.1f} uA), floor {target.pm_floor:g} deg")
+                 f"(KVCO {worst['kvco'] / 1e9:g} GHz/V, Icp {worst['icp'] * 1e6:.1f} uA), "
+                 f"{_verdict(worst['pm'], target)}")
     cross = crossings(sized, data)
     low = extreme(cross, "pm", min)
     lines.append(f"  least phase margin at the crossings' Icp {data['crossings']['icp'][0]:g} to "
                  f"{data['crossings']['icp'][1]:g} uA: {low['pm']:.2f} deg at {low['corner']} passives "
-                 f"(Icp {low['icp'] * 1e6:.1f} uA, KVCO {low['kvco'] / 1e9:.3f} GHz/V)")
+                 f"(Icp {low['icp'] * 1e6:.1f} uA, KVCO {low['kvco'] / 1e9:.3f} GHz/V), {_verdict(low['pm'], target)}")
 
     lines.append("model lock time from the end of the supply ramp (precharge count included)")
     for name, entry in lock_times(sized, data, target).items():
@@ -407,8 +443,8 @@ def report(sized, data, target=TARGET):
 
 
 def main(arguments=None):
-    sized = sized_loop()
     data = measured()
+    sized = sized_loop(data=data)
     path = write_record(sized)
     print(report(sized, data))
     print(f"wrote {path.relative_to(records.FOLDER.parent.parent)}")

@@ -4,7 +4,7 @@
 
 from kaitune.cells.devices import module, units
 
-PORTS = ["vdd", "vss", "vctrl", "pre"]
+PORTS = ["vdd", "vss", "vctrl", "pre", "dis"]
 
 
 # ------------------------------------------------------------------------------
@@ -32,20 +32,27 @@ def filter_devices(sizes):
 
 # While pre is low the middle node of each T-switch is pulled to vdd, so the device on the
 # filter side sees its gate below both of its terminals and its channel leakage is cut by
-# the negative Vgs, at every vctrl of the working range.
+# the negative Vgs, at every vctrl of the working range. The switch gates are driven by a
+# small buffer to keep their edges near 1 ns, because a fast rising edge kicks the middle
+# nodes above vdd. dis pulls the mid rail to vss at the start of precharge: an nmos
+# switch whose source sits on the mid rail has too little drive to pull a filter charged
+# above it down within the count at ss and -40 C.
 PRECHARGE = [
     ("ip",  "pmos", ["preb", "pre", "vdd", "vdd"]),
     ("in",  "nmos", ["preb", "pre", "vss", "vss"]),
+    ("gp",  "pmos", ["pg", "preb", "vdd", "vdd"]),
+    ("gn",  "nmos", ["pg", "preb", "vss", "vss"]),
 
     ("ph",  "pmos", ["rtop", "preb", "vdd", "vdd"]),
     ("nf",  "nmos", ["rbot", "pre", "vss", "vss"]),
+    ("nd",  "nmos", ["mid", "dis", "vss", "vss"]),
 
-    ("sva", "nmos", ["mid", "pre", "tv", "vss"]),
-    ("svb", "nmos", ["tv", "pre", "vctrl", "vss"]),
-    ("hv",  "pmos", ["tv", "pre", "vdd", "vdd"]),
-    ("sca", "nmos", ["mid", "pre", "tc", "vss"]),
-    ("scb", "nmos", ["tc", "pre", "c1", "vss"]),
-    ("hc",  "pmos", ["tc", "pre", "vdd", "vdd"]),
+    ("sva", "nmos", ["mid", "pg", "tv", "vss"]),
+    ("svb", "nmos", ["tv", "pg", "vctrl", "vss"]),
+    ("hv",  "pmos", ["tv", "pg", "vdd", "vdd"]),
+    ("sca", "nmos", ["mid", "pg", "tc", "vss"]),
+    ("scb", "nmos", ["tc", "pg", "c1", "vss"]),
+    ("hc",  "pmos", ["tc", "pg", "vdd", "vdd"]),
 ]
 
 

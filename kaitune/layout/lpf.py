@@ -19,8 +19,8 @@ PLACEMENT = [
     ("cmim", ["cz0", "cz1"]),
     ("cmim", ["cz2", "cz3", "cs0"]),
     ("rppd", ["rz0", "rt0", "rb0"]),
-    ("nmos", ["in", "nf", "sva", "svb", "sca", "scb"]),
-    ("pmos", ["ip", "ph", "hv", "hc"]),
+    ("nmos", ["in", "gn", "nf", "nd", "sva", "svb", "sca", "scb"]),
+    ("pmos", ["ip", "gp", "ph", "hv", "hc"]),
 ]
 
 # ----------------------------------------------------------------------------

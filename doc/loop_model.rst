@@ -1,0 +1,220 @@
+==================
+kaitune loop model
+==================
+
+The loop is a type-II third-order charge-pump PLL. A charge pump of current Icp drives vctrl, which carries C2 to ground and R in series with C1 to ground. The VCO gain is KVCO in Hz/V and the divider divides by N = 8, so a 150 MHz reference gives 1.2 GHz. ``kaitune.loop`` holds the linear phase-domain model, ``kaitune.acquire`` the acquisition from the precharged filter, ``kaitune.devices`` the device tables and ``kaitune.size`` the equations that turn a target into the filter record and score it at every corner.
+
+1. Linear model
+===============
+
+The open-loop gain of the phase-domain model is
+
+.. math::
+
+   G(s) = \frac{I_{cp} K_{VCO}}{N} \cdot \frac{1 + s R C_1}{s^2 (C_1 + C_2)(1 + s \tau_p)}, \qquad \tau_p = \frac{R C_1 C_2}{C_1 + C_2}
+
+with KVCO in Hz/V, so that the loop's phase is in cycles. ``loop.unity_gain`` finds the crossover by a root search on log |G| and ``loop.phase_margin`` reads the phase there. The closed-loop step response G/(1 + G) is evaluated exactly by the matrix exponential of its state-space form, and ``loop.settling_time`` takes the last excursion of that response outside a tolerance band.
+
+``loop.design`` places the zero and the second pole geometrically about the crossover fc. With b = C1/C2 the phase margin is
+
+.. math::
+
+   \tan \varphi = \frac{b}{2 \sqrt{1 + b}}
+
+so b follows from the phase margin, and
+
+.. math::
+
+   C_1 + C_2 = \frac{I_{cp} K_{VCO} \sqrt{1 + b}}{N (2 \pi f_c)^2}, \qquad R = \frac{\sqrt{1 + b}}{2 \pi f_c C_1}
+
+At the plan's point (4 MHz, 60 degrees, 50 uA, 0.8 GHz/V, N = 8) this gives b = 12.93, R = 5.415 kOhm, C1 = 27.42 pF and C2 = 2.121 pF, which ``tests/test_loop.py`` checks against its own hand calculation. A phase margin at or above 90 degrees or at or below 0, and a bandwidth above fref/10, are refused.
+
+2. Sizing
+=========
+
+``kaitune size`` sizes the default target: a bandwidth of 4 MHz, a nominal phase margin of at least 60 degrees, Icp = 50 uA, N = 8, and a floor of 54 degrees over KVCO 0.5 to 1.0 GHz/V and Icp within +/-25 %. The plan sized the filter at KVCO = 0.8 GHz/V, which puts the loop gain off the centre of that range, so its worst case lay at the low end. ``kaitune size`` sizes at the geometric centre of the range instead,
+
+.. math::
+
+   K_{design} = \sqrt{K_{min} K_{max}} \cdot \sqrt{(1 - s)(1 + s)} = 0.685 \ \text{GHz/V}
+
+with s the Icp spread, and raises the nominal phase margin in steps of 0.5 degrees until the worst corner keeps the floor. Each step is scored at the four corners with the kit's wcs and bcs passives (R and C of rppd and cap_cmim scaled by the sheet resistance and area capacitance of the corner's section of the kit's corner libraries), over the KVCO range and Icp spread, and at the Icp of the crossings (34.8 uA and 66.8 uA, finding R13). The search stopped at 62.5 degrees.
+
+The values below were printed by ``kaitune size`` at the commit that centred the loop gain. The same command writes ``kaitune/records/lpf.toml``, which the ``lpf`` generator and layout read.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Value
+     - Sized
+     - Plan's starting point
+   * - R
+     - 6.247 kOhm
+     - 5.4 kOhm
+   * - C1
+     - 26.03 pF
+     - 27.4 pF
+   * - C2
+     - 1.658 pF
+     - 2.1 pF
+   * - Nominal phase margin
+     - 62.5 deg
+     - 60 deg
+   * - Unity gain at the design point
+     - 4.000 MHz
+     - 4 MHz
+   * - MIM area, C1 plus C2
+     - 18,260 um2 drawn
+     - about 19,500 um2
+
+The worst case of each figure over the corners is listed next. The rows of measured corners and bands use the band frequencies of the extracted VCO and Icp at 0.6 V of the extracted charge pump (``kaitune/records/measured.toml``, copied from the runs named in the datasheet), with the passives of the same corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Least
+     - At
+     - Greatest
+     - At
+   * - Phase margin, measured corners and bands
+     - 62.38 deg
+     - fast_hot, band 1
+     - 62.50 deg
+     - slow_hot, band 4
+   * - Unity gain, measured corners and bands
+     - 3.19 MHz
+     - slow_hot, band 7
+     - 5.20 MHz
+     - fast_cold, band 7
+   * - Secant KVCO of the bands
+     - 0.508 GHz/V
+     - slow_hot, band 7
+     - 0.960 GHz/V
+     - fast_cold, band 7
+   * - Icp at 0.6 V
+     - 48.56 uA
+     - slow_hot
+     - 52.21 uA
+     - fast_hot
+   * - Phase margin over KVCO 0.5 to 1.0 GHz/V and Icp +/-25 %
+     - 55.24 deg
+     - fast_cold passives, 0.5 GHz/V, 37.5 uA
+     -
+     -
+   * - Phase margin at the crossings' Icp
+     - 54.39 deg
+     - fast_cold passives, 34.8 uA, 0.508 GHz/V
+     -
+     -
+
+At the plan's values the same scoring gave 59.3 degrees at least on the measured corners, but 50.4 degrees over the KVCO range and Icp spread with the bcs passives of fast_cold and 49.5 degrees at the crossings. That is why the centre was moved. The worst cases combine a KVCO of one corner with an Icp of another, so they bound what a corner can reach rather than describe one.
+
+3. Acquisition model and lock time
+==================================
+
+``acquire.run`` steps the loop from the end of precharge, reference period by reference period, with 16 sub-steps a period and every PFD and divider edge placed inside its sub-step. The filter is integrated exactly for a constant current over each piece: the total charge C1 v1 + C2 vctrl grows with the current, and the voltage across R relaxes with the time constant tau_p towards I tau_p / C2. The VCO phase is integrated with Simpson's rule from the instantaneous vctrl, and the divider edge is found by Newton steps on that integral. The PFD is tri-state with a reset delay of 150 ps, up and dn currents are callables of vctrl that fall to zero within 0.1 V of the rails, and the VCO is a callable of vctrl. The lock detector counts consecutive periods whose phase error lies within a window of 50 ps. The window is provisional until the PFD is designed. A run stops at lock, at a count of periods, or when vctrl leaves 0.15 V to 1.05 V.
+
+For the lock time, ``kaitune size`` starts every corner from both filter nodes at vdd/2, the precharge's mid rail, with the band that calibration would pick (1.2 GHz nearest vctrl = 0.6 V on the measured bands), that band's secant KVCO, and Iup and Idn of the extracted charge pump at 0.3 V, 0.6 V and 0.9 V. The divider is started in step with the reference and half a period late, and the longer time is kept. The time counts from the end of the supply ramp: the precharge count of 64 reference periods (427 ns), then acquisition and the detector's 64 periods. The bias settles within the count, so no further time is added. The table gives the figures printed by ``kaitune size`` at the commit that centred the loop gain.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Band
+     - KVCO, GHz/V
+     - Model lock time
+   * - tt
+     - 3
+     - 0.680
+     - 1.400 us
+   * - slow_hot
+     - 5
+     - 0.523
+     - 1.420 us
+   * - fast_cold
+     - 1
+     - 0.890
+     - 1.273 us
+   * - fast_hot
+     - 1
+     - 0.802
+     - 1.327 us
+
+Every corner stays within the plan's budget of 1.86 us and the row's 3.0 us. The model's lock time has not yet been compared with a transistor-level lock run, because the ``pll`` top does not exist yet.
+
+4. Device tables
+================
+
+``kaitune.devices`` sweeps sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos and sg13_hv_pmos of 1 um width at the four sign-off corners, at lengths of 0.13, 0.5 and 2 um (lv) and 0.45, 1 and 2 um (hv). Each sweep is one ngspice DC run with its own folder and one thread: the gate from 0 V to the corner's vdd in 10 mV steps, kept on a 50 mV grid, at drain voltages of 0.05 V to 0.9 V and vdd. The tables store drain current per um, gm/ID, gm/gds and fT, with the gate capacitance taken as the model's intrinsic cgg plus both overlaps, and the off leakage per um at vgs = 0 and vds = vdd. pmos figures are magnitudes. The 48 tables (342 kB of text) are committed in ``kaitune/tables`` and name their generator, ``python -m kaitune.devices``, which rebuilds them in about 8 s of one core. Lookups interpolate bilinearly and refuse points outside the grid.
+
+Off leakage per um of width at fast_hot with vds = 1.32 V is listed next. Note that it depends on width as well as length, and the tables hold 1 um devices only: a 10 um lv nmos of 0.13 um leaks 10.4 nA/um at 0.9 V, about twice the 1 um figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Shortest length
+     - Middle length
+     - 2 um
+   * - sg13_lv_nmos (0.13, 0.5 um)
+     - 7.12 nA/um
+     - 46.5 nA/um
+     - 27.0 nA/um
+   * - sg13_lv_pmos (0.13, 0.5 um)
+     - 15.1 nA/um
+     - 1.57 nA/um
+     - 0.59 nA/um
+   * - sg13_hv_nmos (0.45, 1 um)
+     - 0.087 nA/um
+     - 0.016 nA/um
+     - 0.013 nA/um
+   * - sg13_hv_pmos (0.45, 1 um)
+     - 0.116 nA/um
+     - 0.028 nA/um
+     - 0.013 nA/um
+
+5. Comparisons with a second method
+===================================
+
+Each kind of figure that the model or the tables give is compared once with a hand calculation or another simulation. The table names the comparison and where it is run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Compared with
+     - Result
+     - Where
+   * - R, C1, C2 of ``loop.design``
+     - the arithmetic written out in the test
+     - within 2 %
+     - ``tests/test_loop.py``
+   * - Step response of the acquisition model
+     - the linear model's closed-loop step for a small reference step
+     - within the tolerance the test states
+     - ``tests/test_acquire.py``
+   * - Table id/w, gm/ID and fT
+     - a fresh ngspice operating point and a 1 MHz AC run of one device
+     - id/w and gm/ID to the four stored digits, fT within 5 %
+     - ``tests/test_devices.py``
+   * - Table threshold and saturation current
+     - the kit's process specification, sections 2.1 and 2.2
+     - lv nmos 401 uA/um against 380 to 600, lv pmos 212 uA/um against 170 to 270
+     - ``tests/test_devices.py``
+   * - Precharge time of C1 from the table's on-resistance
+     - the ``lpf_pre`` transient of the schematic at slow_hot
+     - within 25 %
+     - ``tests/test_size.py``
+   * - R, C1, C2 fitted to the ``lpf`` admittance
+     - drawn squares at 260 Ohm per square and drawn MIM area at 1.5 fF/um2
+     - schematic within 2 % and 1 %, extracted layout in ``doc/datasheet.rst`` section 3
+     - ``tests/test_lpf.py``
+
+6. Limitations
+==============
+
+- The loop is scored with band KVCOs of the VCO extracted with capacitance only. With wire resistance the KVCO of the top bands at slow_hot fell to 0.15 GHz/V in review, which this scoring cannot see until the VCO's supply network is mended and the measured file renewed.
+- Secant KVCOs over 0.3 V to 0.9 V are used. The local KVCO at the operating point, which the loop sees, is not characterised yet.
+- ``kaitune size`` writes the filter record only. For the VCO it prints the ring's node capacitance, current and sink width from the device tables, at first order, against the record's sizes, and does not write them, because the VCO record holds sizes retuned on the extracted layout. The first-order ring current at 1.2 GHz (0.79 mA at tt) is below the measured core current (1.195 mA), which also carries the bias, DAC and V-to-I branches.
+- The lock detector's window of 50 ps is provisional. The optuna search of the plan is not built.
