@@ -266,10 +266,24 @@ def mim_side(capacitance, units=1):
 # Precharge switch width from the device tables
 # ------------------------------------------------------------------------------
 
-SWITCH_WIDTH   = 40.0     # um of each device of a T-switch, ng 8
+SWITCH_FINGER  = 5.0      # um
+SWITCH_STEP    = 10.0     # um
+SWITCH_STEPS   = 20
+COUNT_SHARE    = 0.5      # of the precharge count, for the estimate at slow_hot
 SWITCH_LENGTH  = 0.13
 SWITCH_VDS     = 0.05     # V across an on switch near the end of precharge
 DIVIDER        = {"rt0": {"w": 2, "l": 15}, "rb0": {"w": 2, "l": 15}}
+
+
+def switch_width(target=TARGET):
+    """Narrowest T-switch, in steps of 10 um, whose estimated precharge at slow_hot takes at
+    most half the count; the other half covers the slower crossings and extraction."""
+    width = SWITCH_STEP
+    for _ in range(SWITCH_STEPS):
+        if precharge_estimate(width, target)[0] <= COUNT_SHARE * target.count / target.fref:
+            return width
+        width += SWITCH_STEP
+    raise ValueError(f"no T-switch up to {width:g} um precharges C1 within the count")
 
 
 def precharge_estimate(width, target=TARGET, corner_name="slow_hot"):
@@ -336,7 +350,8 @@ def lpf_record(sized):
     sizes.update({f"cz{index}": {"w": c1_side, "l": c1_side} for index in range(C1_UNITS)})
     sizes["cs0"] = {"w": c2_side, "l": c2_side}
     sizes.update(DIVIDER)
-    switch = {"w": SWITCH_WIDTH, "l": SWITCH_LENGTH, "ng": 8}
+    width = switch_width()
+    switch = {"w": width, "l": SWITCH_LENGTH, "ng": int(round(width / SWITCH_FINGER))}
     sizes.update({
         "ip":  {"w": 1, "l": 0.13, "ng": 1},
         "in":  {"w": 0.5, "l": 0.13, "ng": 1},
@@ -427,8 +442,9 @@ def report(sized, data, target=TARGET):
         time = "no lock" if entry["time"] is None else f"{entry['time'] * 1e6:.3f} us"
         lines.append(f"  {name:<10} band {entry['band']}  KVCO {entry['kvco'] / 1e9:.3f} GHz/V  {time}")
 
-    estimate, on = precharge_estimate(SWITCH_WIDTH, target)
-    lines.append(f"precharge switches {SWITCH_WIDTH:g} um: {on:.0f} Ohm each at slow_hot, "
+    width = switch_width(target)
+    estimate, on = precharge_estimate(width, target)
+    lines.append(f"precharge switches {width:g} um: {on:.0f} Ohm each at slow_hot, "
                  f"C1 settles in about {estimate * 1e9:.0f} ns (count {target.count / target.fref * 1e9:.0f} ns)")
 
     record = records.load("vco")["vco"]

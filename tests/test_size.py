@@ -69,5 +69,5 @@ def test_model_lock_time_within_the_row_at_every_corner():
 def test_precharge_estimate_against_the_transient(tmp_path):
     values = bench.run((ROOT / "benches" / "lpf_pre.sp").read_text(), "slow_hot", tmp_path,
                        netlists=[ROOT / "netlist" / "lpf.spice"], expect=["c1_ns"])
-    estimate, _ = size.precharge_estimate(size.SWITCH_WIDTH)
+    estimate, _ = size.precharge_estimate(size.switch_width())
     assert estimate * 1e9 == pytest.approx(values["c1_ns"], rel=0.25)
