@@ -209,14 +209,20 @@ def crossings(sized, data):
     return rows
 
 
-def lock_times(sized, data, target=TARGET):
-    """Model lock time per corner from a precharge to vdd/2, at the band calibration would pick.
+CALIBRATED_WINDOW = (0.45, 0.75)   # V, where calibration may leave 1.2 GHz
 
-    The precharge lasts the controller's count; the bias settles within it, so no further
-    settling time is added. The divider starts in step with the reference and half a
-    period late, and the longer time is kept."""
+
+def lock_times(sized, data, target=TARGET):
+    """Model lock time per corner from a precharge to vdd/2.
+
+    "band" runs at the band calibration would pick on the measured bands, "edge" puts
+    1.2 GHz at either end of the calibrated window with that band's KVCO, and keeps the
+    longer. The precharge lasts the controller's count; the bias settles within it, so no
+    further settling time is added. The divider starts in step with the reference and
+    half a period late, and the longer time is kept."""
     result = {}
     count_time = target.count / target.fref
+    output = target.n * target.fref
     for name, corner in spec.corners().items():
         entry = data[name]
         code, _ = operating_band(entry["bands"])
@@ -224,21 +230,25 @@ def lock_times(sized, data, target=TARGET):
         kvco = (high - low) / (tune.VCTRL_HIGH - tune.VCTRL_LOW)
         icp = 0.5 * (entry["iup"][1] + entry["idn"][1]) * 1e-6
         model = at_corner(sized, corner, icp, kvco)
-        vco = acquire.linear_vco(model, f0=low, v0=tune.VCTRL_LOW,
-                                 band=(low - kvco * tune.VCTRL_LOW, low + kvco * (corner.vdd - tune.VCTRL_LOW)),
-                                 vdd=corner.vdd)
         points = [0.3, 0.6, 0.9]
         up = _interpolated(points, [value * 1e-6 for value in entry["iup"]])
         down = _interpolated(points, [value * 1e-6 for value in entry["idn"]])
-        worst = None
-        for skew in (0.0, 0.5 / target.fref):
-            time, _ = acquire.lock_time(model, count_time, settle=0.0, vctrl=corner.vdd / 2, vco=vco,
-                                        up=up, down=down, skew=skew, vdd=corner.vdd)
-            if time is None:
-                worst = None
-                break
-            worst = time if worst is None else max(worst, time)
-        result[name] = {"band": code, "kvco": kvco, "time": worst}
+
+        def longest(f0, v0):
+            vco = acquire.linear_vco(model, f0=f0, v0=v0,
+                                     band=(f0 - kvco * v0, f0 + kvco * (corner.vdd - v0)), vdd=corner.vdd)
+            times = []
+            for skew in (0.0, 0.5 / target.fref):
+                time, _ = acquire.lock_time(model, count_time, settle=0.0, vctrl=corner.vdd / 2, vco=vco,
+                                            up=up, down=down, skew=skew, vdd=corner.vdd)
+                if time is None:
+                    return None
+                times.append(time)
+            return max(times)
+
+        edges = [longest(output, edge) for edge in CALIBRATED_WINDOW]
+        result[name] = {"band": code, "kvco": kvco, "time": longest(low, tune.VCTRL_LOW),
+                        "edge": None if None in edges else max(edges)}
     return result
 
 
@@ -437,10 +447,12 @@ def report(sized, data, target=TARGET):
                  f"{data['crossings']['icp'][1]:g} uA: {low['pm']:.2f} deg at {low['corner']} passives "
                  f"(Icp {low['icp'] * 1e6:.1f} uA, KVCO {low['kvco'] / 1e9:.3f} GHz/V), {_verdict(low['pm'], target)}")
 
-    lines.append("model lock time from the end of the supply ramp (precharge count included)")
+    lines.append("model lock time from the end of the supply ramp (precharge count included), at the "
+                 "calibrated band and with 1.2 GHz at either end of the calibrated window")
     for name, entry in lock_times(sized, data, target).items():
-        time = "no lock" if entry["time"] is None else f"{entry['time'] * 1e6:.3f} us"
-        lines.append(f"  {name:<10} band {entry['band']}  KVCO {entry['kvco'] / 1e9:.3f} GHz/V  {time}")
+        times = ["no lock" if entry[key] is None else f"{entry[key] * 1e6:.3f} us" for key in ("time", "edge")]
+        lines.append(f"  {name:<10} band {entry['band']}  KVCO {entry['kvco'] / 1e9:.3f} GHz/V  {times[0]:>9}  "
+                     f"window edge {times[1]:>9}")
 
     width = switch_width(target)
     estimate, on = precharge_estimate(width, target)

@@ -61,9 +61,11 @@ def test_scoring_names_the_worst_corner():
 def test_model_lock_time_within_the_row_at_every_corner():
     times = size.lock_times(size.sized_loop(), size.measured())
     assert set(times) == set(spec.corners())
+    count = size.TARGET.count / size.TARGET.fref
     for entry in times.values():
-        count = size.TARGET.count / size.TARGET.fref
         assert entry["time"] is not None and count < entry["time"] < 3.0e-6
+        # a calibrated vctrl at the edge of the window lies farther from the precharge
+        assert entry["edge"] is not None and entry["time"] <= entry["edge"] * 1.05 < 3.0e-6
 
 
 def test_precharge_estimate_against_the_transient(tmp_path):
