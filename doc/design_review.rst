@@ -5,7 +5,7 @@ kaitune design review
 1. Findings on the plan
 =======================
 
-The plan was reviewed before design work began, and ten findings (R1 to R10) changed it. The table below names each finding with its failing case, its severity, the fix taken into the plan and the test or run that covers it. Where the covering part is not built yet, the release step of the plan that adds it is named, and the part stands in ``signoff/pending``.
+The plan was reviewed before design work began, and ten findings (R1 to R10) changed it. A review of the first built cells added R11 to R13. The table below names each finding with its failing case, its severity, the fix taken into the plan and the test or run that covers it. Where the covering part is not built yet, the release step of the plan that adds it is named, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -40,7 +40,7 @@ The plan was reviewed before design work began, and ten findings (R1 to R10) cha
      - A replica-matched charge pump gives 1.8 uA at vctrl = 5 mV at slow_hot, so the loop barely starts from a discharged filter.
      - high
      - vctrl is precharged to mid-range while resetb is low.
-     - ``cp`` sweep printing Iup at 0 V and 10 mV at every corner (built: 48.8 uA at slow_hot on the extracted layout), and ``lock`` from power-up at slow_hot (step 6, not built yet).
+     - ``cp`` sweep printing Iup at 0 V and 10 mV at every corner (built: 48.8 uA at slow_hot on the extracted layout), the ``lpf`` precharge of both filter nodes to vdd/2 (built: rows ``lpf_precharge`` and ``lpf_precharge_down`` at four corners), and ``lock`` from power-up at slow_hot (step 6, not built yet).
    * - R6
      - A resynch or wake during the three steps of sleep entry matched no state's exit, so the loop slept for good.
      - high
@@ -60,12 +60,27 @@ The plan was reviewed before design work began, and ten findings (R1 to R10) cha
      - The droop budget rested on leakage figures that the kit does not give, and a longer lv nmos leaks more.
      - medium
      - A per-contributor budget of 10 nA, idle-branch nodes held at vctrl, thin-oxide gate area on vctrl at most 4 um2, thick-oxide precharge switch.
-     - ``droop`` printing each contributor (step 10, not built yet). The ``cp`` bench prints the charge pump's idle leakage into ``cp_out`` at 0.3, 0.6 and 0.9 V (built: at most 0.46 nA at fast_hot against its 4 nA share), and the VCO and charge pump keep 2.6 um2 and 1.2 um2 of thin-oxide gate on vctrl (``tests/test_cells.py`` for the VCO).
+     - ``droop`` printing each contributor (step 10, not built yet). The ``cp`` bench prints the charge pump's idle leakage into ``cp_out`` at 0.3, 0.6 and 0.9 V (built: at most 0.46 nA at fast_hot against its 4 nA share), and the VCO and charge pump keep 2.6 um2 and 1.2 um2 of thin-oxide gate on vctrl (``tests/test_cells.py`` for the VCO). The ``lpf`` bench prints the off precharge switches' leakage (built: at most 0.80 nA at fast_hot against the 2 nA share, row ``lpf_leak``). The precharge switch became thin-oxide nmos T-switches (P2, Q7 and section 6).
    * - R10
      - The first plan's steps held two to four issues of work each.
      - medium
      - Thirteen steps, each sized from measured bench times.
      - The wall time of each step against the plan, kept outside this repository.
+   * - R11
+     - With wire resistance extracted, the VCO covers 62.0 % of 1.0 to 1.4 GHz at slow_hot, because its supply network leaves devices 45 to 250 Ohm from the pins.
+     - high
+     - Every cell extracted with ``parasitics = "rc"``, and a VCO supply network for which wire resistance moves no tune point by more than 2 %.
+     - ``lpf`` is extracted with "rc" from its first run. ``tuning_cover`` on the "rc" VCO at four corners (not built yet, open in ``signoff/pending``).
+   * - R12
+     - The extracted charge pump delivers up to 10.3 % charge mismatch per 1 ns pulse at slow_hot while the DC row reads 0.1 to 0.4 %.
+     - high
+     - A ``cp_charge`` bench with a row of the project's own at 5 %, and a mend of the layout's parasitics.
+     - ``cp_charge`` at four corners (not built yet, open in ``signoff/pending``).
+   * - R13
+     - At the crossings of transistor and passive corners, Icp reaches 34.8 to 66.8 uA, outside the +/-25 % for which the loop was sized.
+     - high
+     - The loop is sized and scored over the measured range.
+     - ``kaitune size`` (built): sized at the centre of the loop-gain range, the least phase margin at the crossings' Icp is 54.39 degrees, against 49.5 degrees at the plan's values. The crossings run of the whole loop (step 13, not built yet).
 
 2. Cases from the second review
 ===============================
@@ -100,7 +115,7 @@ A second reading of the plan and the specification gave five cases (S1 to S5). E
      - Precharge stops when resetb is released. C1 charges through R with 148 ns, so a short ramp or resetb pulse leaves vctrl near 0.08 V after charge sharing, where the charge pump is starved.
      - high
      - The precharge drives the C1 node as well as vctrl, so no RC wait remains, and is held for a count of reference periods after resetb is released (expected 64 after the third review, set from a power-up transient of the drawn switches). ``lock`` runs with a 10 ns supply ramp.
-     - ``lock`` at slow_hot with a 10 ns ramp (step 6), and the ``lpf`` precharge transient (step 3), not built yet.
+     - ``lpf_pre`` and ``lpf_down`` on the extracted ``lpf`` (built: at most 275 ns at the four corners and 339 ns at the slow and cold crossing, against 426 ns), and ``lock`` at slow_hot with a 10 ns ramp (step 6, not built yet).
    * - S5
      - The relock bench starts at the calibrated vctrl with vvdd near vdd, so it hides the droop that relocking must remove and the recharge of vvdd.
      - medium
@@ -130,7 +145,7 @@ The changes of section 2 were written into ``doc/plan_changes.rst`` and given, w
      - A thick-oxide precharge switch passing 0.6 V has 0.5 to 0.7 MOhm for 10 um, so after 853 ns C1 reached only 0.34 V at slow_hot in the review's transient.
      - medium
      - C1 is precharged directly, through thin-oxide T-switches whose middle node is held at vctrl while off, and the count is set from a transient of the drawn switches.
-     - The ``lpf`` precharge transient at tt and slow_hot (step 3, not built yet).
+     - ``lpf_pre`` on the extracted ``lpf`` at four corners and four crossings (built: C1 within 5 mV of the mid rail in at most 339 ns).
    * - P3
      - A precharge of 853 ns in every lock run and two relock runs per corner brought the CI estimate to about 160 core-minutes against 120.
      - medium
@@ -215,7 +230,7 @@ The amended changes were given, with the specification and the plan alone, to an
      - A thin-oxide pmos in the precharge T-switch leaks about 1.2 nA per 10 um at fast_hot whatever its drain-source voltage, most of the 2 nA share.
      - low
      - nmos-only T-switches, about 40 um, sized from the ``lpf`` transient.
-     - The ``lpf`` precharge transient and the ``droop`` contributors (steps 3 and 10, not built yet).
+     - ``lpf`` bench (built: the off T-switches leak at most 0.80 nA at fast_hot, row ``lpf_leak``), and the ``droop`` contributors (step 10, not built yet).
    * - Q8
      - At the droop row's limit the gated output can drift by 0.57 % before the timer relocks it while lock is high.
      - low
@@ -280,9 +295,59 @@ The changes as amended after section 4 were given, with the specification and th
      - Two 40 um switches in series take 173 ns at slow_hot, which leaves 40 ns of a 32-period count.
      - low
      - The count is set from a power-up transient with the mid-rail source and is expected to be 64 periods. The lock budget becomes 1.86 us.
-     - The ``lpf`` precharge transient (step 3, not built yet).
+     - ``lpf_pre`` and ``lpf_down`` (built: the 64-period count holds at four corners and four crossings, slowest 339 ns). The count is kept at 64.
    * - T9
      - A synchronous clear of lock in a controller clocked by the missing reference would leave lock high for the whole outage.
      - low
      - The watchdog's trip clears lock asynchronously.
      - The controller's digital test with the reference stopped in locked (step 8, not built yet).
+
+6. Review of the precharge change
+=================================
+
+The precharge section of ``doc/plan_changes.rst`` was changed in plan step 3: the middle node of each nmos T-switch is pulled to vdd while off, in place of being held at vctrl by a buffer, and the mid rail is a gated rppd divider. The changed section was given, with the specification and the plan alone, to a fresh review. It ran its own ngspice decks of the circuit the section describes (at the plan's R, C1 and C2, with 40 um switches) and a behavioural model of acquisition. Its cases that closed without a fault were the leakage at fast_cold and at ff, 125 C, 1.08 V, supply ramps of 1 ns to 10 us, the sleeping half of the loop, and the budget arithmetic. The cases that needed an action are listed below as V1 to V7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - A filter left above the mid rail (after a one-period resetb pulse, a runaway or a lost reference) is pulled down by nmos switches whose source sits on the mid rail. At ss, -40 C and 1.08 V the count ended 69 mV off from 0.75 V and 362 mV off from 1.08 V.
+     - medium
+     - An input ``dis`` pulls the mid rail to vss for the first 8 reference periods of precharge, so the switches discharge the filter with full gate drive, and the switches were widened from 40 um to 70 um by ``kaitune size``. The count stays at 64 periods.
+     - ``lpf_down`` from the filter at vdd (row ``lpf_precharge_down`` at four corners, built), and the crossings run of ``lpf_pre`` and ``lpf_down``: 339 ns at ss, -40 C, against 426 ns.
+   * - V2
+     - The section called slow_hot the slowest corner of precharge, but ss at -40 C is slower.
+     - low
+     - The slowest case is quoted from the crossings run.
+     - ``doc/datasheet.rst`` section 3.2.
+   * - V3
+     - The section does not give the switches' length. At 0.25 um the pair would leak 2.9 nA at fast_hot, over the 2 nA share.
+     - low
+     - The record holds 0.13 um, the length at which the kit's lv nmos leaks least.
+     - ``lpf`` bench, row ``lpf_leak``: 0.80 nA at fast_hot with 70 um switches.
+   * - V4
+     - "The pull-ups draw no current" is not literally true: with ``pre`` low the cell draws 0.21 uA at fast_hot, mostly gate tunnelling from the middle nodes.
+     - low
+     - Wording corrected in ``doc/plan_changes.rst``.
+     - Review run only.
+   * - V5
+     - The weak pull-up must exceed the middle node's own leakage (about 0.2 uA at fast_hot), or the filter side leaks into the middle node.
+     - low
+     - Pull-ups of 0.3 um by 1 um hold the middle nodes within 0.1 mV of vdd at fast_hot in the operating point of the schematic.
+     - ``lpf`` bench, row ``lpf_leak``.
+   * - V6
+     - Starting from vdd/2 the loop must pull in up to 0.22 V to a calibrated vctrl at the window's edge, against 0.15 V from the plan's 0.6 V. The review's model took 0.84 us at the crossings' Icp against the 0.8 us budget of acquisition.
+     - medium
+     - ``kaitune size`` computes the lock time with 1.2 GHz at either edge of the calibrated window. At most 1.55 us in all, of which about 0.7 us is acquisition, within the 1.86 us budget.
+     - ``tests/test_size.py`` and ``doc/loop_model.rst`` section 3. The ``lock`` bench (step 6, not built yet).
+   * - V7
+     - A fast rising ``pre`` kicks the middle nodes to 1.86 V at fast_hot for about 0.1 ns, which puts 1.40 V across a thin-oxide switch for 29 ps.
+     - low
+     - The switch gates were given a buffer of two small inverters. It slows the gate edge to 2.1 ns but does not remove the kick, which comes from the gate overlap charge: on the schematic at fast_hot, with the filter at 0.9 V, the middle node of the vctrl switch still peaks at 1.94 V. No fix is chosen yet. The device sees that voltage only while it turns on, for well under a nanosecond per precharge.
+     - A one-off run of the schematic (gate edge 2.1 ns, peak 1.94 V). Open in ``signoff/pending``.

@@ -82,13 +82,15 @@ A reference lost in sleep stalls the controller and sets the trip flag, so the c
 2. Precharge
 ============
 
-The precharge in ``lpf`` drives both the vctrl node and the C1 node to the middle of the range, each through its own switch, while the input ``pre`` is high. The controller holds ``pre`` high in reset and precharge. Driving C1 directly removes the wait for C1 to charge through R (148 ns at the plan's values, 182 ns at slow_hot). A thick-oxide switch is too weak to pass 0.6 V with a 1.2 V gate drive (about 0.5 to 0.7 MOhm for 10 um), and a thin-oxide pmos leaks about 1.2 nA per 10 um at fast_hot whatever its drain-source voltage. Each switch is therefore a T-switch of two thin-oxide nmos devices of 40 um.
+The precharge in ``lpf`` drives both the vctrl node and the C1 node to the middle of the range, each through its own switch, while the input ``pre`` is high. The controller holds ``pre`` high in reset and precharge. Driving C1 directly removes the wait for C1 to charge through R (148 ns at the plan's values, 182 ns at slow_hot). A thick-oxide switch is too weak to pass 0.6 V with a 1.2 V gate drive (about 0.5 to 0.7 MOhm for 10 um), and a thin-oxide pmos leaks about 1.2 nA per 10 um at fast_hot whatever its drain-source voltage. Each switch is therefore a T-switch of two thin-oxide nmos devices.
 
-While ``pre`` is low, a weak pmos pulls the middle node of each T-switch to vdd. The device on the filter side then has its gate at 0 V and both terminals at 0.3 V or more, so its channel leakage is cut by a negative Vgs of at least 0.3 V, and no buffer that follows vctrl is needed. An earlier form held the middle node at vctrl, which needs such a buffer. On the drawn switches at fast_hot the two T-switches leak 0.45 nA into vctrl at 0.3 V and 0.28 nA out of it at 0.9 V (``lpf`` bench on the schematic), within the 2 nA share of the droop budget. The pull-ups draw no current once the middle nodes are at vdd.
+While ``pre`` is low, a weak pmos pulls the middle node of each T-switch to vdd. The device on the filter side then has its gate at 0 V and both terminals at 0.3 V or more, so its channel leakage is cut by a negative Vgs of at least 0.3 V, and no buffer that follows vctrl is needed. An earlier form held the middle node at vctrl, which needs such a buffer. On the extracted cell at fast_hot the two T-switches leak 0.80 nA into vctrl at 0.3 V and 0.36 nA out of it at 0.9 V (``lpf`` bench), within the 2 nA share of the droop budget. With ``pre`` low the cell draws about 0.2 uA at fast_hot, mostly gate tunnelling from the middle nodes, which the pull-ups supply.
 
 The mid-rail source is an rppd divider of about 2 kOhm per side between a pmos header and an nmos footer, both on only while ``pre`` is high, so it draws about 0.3 mA during precharge and nothing afterwards. It gives vdd/2, which is 0.53 V at slow_hot and 0.66 V at fast_hot.
 
-The precharge count is set from the ``lpf_pre`` transient of the drawn switches from a 10 ns supply ramp, and is 64 reference periods (427 ns). The extracted cell settles within 5 mV in 255 ns at slow_hot, the slowest corner. A thick-oxide T-switch of 200 um took 2.9 us there, in one schematic run made while the switch was chosen.
+A filter left above the mid rail, after a short resetb pulse, a runaway or a lost reference, cannot be pulled down within the count by nmos switches whose source sits on the mid rail at ss and -40 C. The controller therefore holds the input ``dis`` high for the first 8 reference periods of precharge, which pulls the mid rail to vss, so the switches first discharge the filter with full gate drive. The switch gates are driven through two small inverters, whose edges take about 2 ns. A rising edge still kicks the middle nodes above vdd, to 1.94 V at fast_hot for a fraction of a nanosecond, through the switches' gate overlap.
+
+The precharge count is set from the ``lpf_pre`` and ``lpf_down`` transients of the drawn switches, from a 10 ns supply ramp and from a filter at vdd, and is 64 reference periods (427 ns). The switches are 70 um, sized by ``kaitune size`` so that the estimate from the device tables takes half the count at slow_hot. The extracted cell settles within 5 mV in at most 275 ns at the four corners and in 339 ns at ss, -40 C, 1.08 V, the slowest crossing. A thick-oxide T-switch of 200 um took 2.9 us at slow_hot, in one schematic run made while the switch was chosen.
 
 The lock budget becomes 0.2 us for supply and bias, at most 0.43 us of precharge after release, at most 0.8 us of acquisition and 0.43 us for the lock detector, 1.86 us against the 3 us row.
 

@@ -33,8 +33,7 @@ def filter_devices(sizes):
 # While pre is low the middle node of each T-switch is pulled to vdd, so the device on the
 # filter side sees its gate below both of its terminals and its channel leakage is cut by
 # the negative Vgs, at every vctrl of the working range. The switch gates are driven by a
-# small buffer to keep their edges near 1 ns, because a fast rising edge kicks the middle
-# nodes above vdd. dis pulls the mid rail to vss at the start of precharge: an nmos
+# small buffer that slows their edges to about 2 ns. dis pulls the mid rail to vss at the start of precharge: an nmos
 # switch whose source sits on the mid rail has too little drive to pull a filter charged
 # above it down within the count at ss and -40 C.
 PRECHARGE = [
