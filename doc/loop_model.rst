@@ -206,6 +206,10 @@ Each kind of figure that the model or the tables give is compared once with a ha
      - the ``lpf_pre`` transient of the schematic at slow_hot
      - within 25 %
      - ``tests/test_size.py``
+   * - VCO ring current from the device tables
+     - the mean current of the ring's sink mn4 in a schematic transient, band 3 at vctrl = 0.531 V, tt
+     - 0.891 mA estimated against 0.827 mA simulated at 1.348 GHz, within 35 % in the test
+     - ``tests/test_size.py``
    * - R, C1, C2 fitted to the ``lpf`` admittance
      - drawn squares at 260 Ohm per square and drawn MIM area at 1.5 fF/um2
      - schematic within 2 % and 1 %, extracted layout in ``doc/datasheet.rst`` section 3
@@ -216,5 +220,5 @@ Each kind of figure that the model or the tables give is compared once with a ha
 
 - The loop is scored with band KVCOs of the VCO extracted with capacitance only. With wire resistance the KVCO of the top bands at slow_hot fell to 0.15 GHz/V in review, which this scoring cannot see until the VCO's supply network is mended and the measured file renewed.
 - Secant KVCOs over 0.3 V to 0.9 V are used. The local KVCO at the operating point, which the loop sees, is not characterised yet.
-- ``kaitune size`` writes the filter record only. For the VCO it prints the ring's node capacitance, current and sink width from the device tables, at first order, against the record's sizes, and does not write them, because the VCO record holds sizes retuned on the extracted layout. The first-order ring current at 1.2 GHz (0.79 mA at tt) is below the measured core current (1.195 mA), which also carries the bias, DAC and V-to-I branches.
+- ``kaitune size`` writes the filter record only. For the VCO it prints the ring's node capacitance, current and sink width from the device tables, at first order, against the record's sizes, and does not write them, because the VCO record holds sizes retuned on the extracted layout. The first-order ring current agrees with the ring sink's simulated current within 8 % at tt, but the sink width it suggests (64 um at tt, 137 um at fast_hot, for gm/ID = 8 at 0.25 V) is far below the record's 240 um, which was widened so that the ring's virtual ground stays low in the top bands at slow_hot.
 - The lock detector's window of 50 ps is provisional. The optuna search of the plan is not built.

@@ -73,3 +73,12 @@ def test_precharge_estimate_against_the_transient(tmp_path):
                        netlists=[ROOT / "netlist" / "lpf.spice"], expect=["c1_ns"])
     estimate, _ = size.precharge_estimate(size.switch_width())
     assert estimate * 1e9 == pytest.approx(values["c1_ns"], rel=0.25)
+
+
+def test_ring_current_estimate_against_the_schematic(tmp_path):
+    # band 3 at the tt operating point of the extracted VCO; the schematic runs faster
+    values = bench.run((CASES / "vco_ring_current.sp").read_text(), "tt", tmp_path,
+                       netlists=[ROOT / "netlist" / "vco.spice"], params={"vc": 0.531, "b0": 1, "b1": 1, "b2": 0},
+                       expect=["freq_ghz", "ring_ma"])
+    _, current, _ = size.vco_currents("tt", values["freq_ghz"] * 1e9)
+    assert current * 1e3 == pytest.approx(values["ring_ma"], rel=0.35)
