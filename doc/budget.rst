@@ -44,6 +44,18 @@ The table below gives the measured cost of each item that runs in CI at this ste
      - 20.6
      - 120
      - clean clone of the commit that added the charge-pump start-up test, ``taskset -c 0,1``, empty ``HOME``: 11 min 21 s wall, 20 min 38 s user; DRC took 249 s of wall time there, sharing the two cores with the benches
+   * - ``lpf``, ``lpf_pre`` and ``lpf_down``, 4 corners, extracted ``lpf`` with "rc"
+     - 1.0
+     - part of the 8 for ``tune``, ``cp``, ``droop`` and ``divider``
+     - ``signoff sim signoff/pll.toml BENCH --corner slow_hot`` under ``/usr/bin/time``: 4.7 to 4.8 s of one core per bench and corner, extraction included
+   * - DRC, LVS and extraction of ``vco``, ``cp`` and ``lpf``, ``lpf`` with "rc"
+     - 0.3
+     - 10 (all cells)
+     - the same checks of ``signoff run signoff/pll.toml -v`` at the commit that added the filter's sizing: 9 s wall on 8 cores
+   * - Whole ``signoff run``, VCO, charge pump, filter and fault
+     - 18.2
+     - 112 (all benches and checks)
+     - ``signoff run signoff/pll.toml -v`` under ``/usr/bin/time`` in ``/work/main`` at the commit that added the filter's sizing, 8 cores: 4 min 29 s wall, 18 min 4 s user
 
 2. Overrun
 ==========
