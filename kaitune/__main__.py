@@ -6,7 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from kaitune import bench, cells, cp, size, tune
+from kaitune import bench, cells, cp, lpf, size, tune
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "runs"
@@ -59,6 +59,18 @@ def run(arguments):
     print(f"cp at {arguments.corner}")
     for name, value in {**cp.figures(folder), **values}.items():
         print(f"  cp.{name} = {value:.4g}")
+
+    print(f"lpf at {arguments.corner}")
+    filter_netlist = ROOT / "netlist" / "lpf.spice"
+    for deck, expect in (("lpf", ["leak_na"]), ("lpf_pre", ["precharge_ns", "release_mv"]),
+                         ("lpf_down", ["precharge_ns"])):
+        folder = BUILD / f"{deck}_{arguments.corner}"
+        values = bench.run((ROOT / "benches" / f"{deck}.sp").read_text(), arguments.corner, folder,
+                           netlists=[filter_netlist], expect=expect)
+        if deck == "lpf":
+            values.update(lpf.figures(folder))
+        for name in expect + (["r_kohm", "c1_pf", "c2_pf"] if deck == "lpf" else []):
+            print(f"  {deck}.{name} = {values[name]:.4g}")
     return 0
 
 
