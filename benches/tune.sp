@@ -1,6 +1,6 @@
 * tune: eight bands at vctrl 0.3 V and 0.9 V
 .param vc=0.3 b0=0 b1=0 b2=0
-vdd vdd 0 pwl(0 0 1n {vdd})
+vdd vdd 0 {vdd}
 vctrl vctrl 0 {vc}
 vb0 band0 0 {b0*vdd}
 vb1 band1 0 {b1*vdd}
@@ -9,8 +9,16 @@ xdut vdd 0 vctrl band0 band1 band2 out outb vco
 cout out 0 50f
 coutb outb 0 50f
 
+* Every point starts from its own operating point, so the bias is settled at 0 s. The ring
+* rests at its metastable point there, and a small differential offset on p0 and n0 starts it.
+.ic v(xdut.p0)={0.6*vdd} v(xdut.n0)={0.4*vdd}
+
 .control
 set num_threads=1
+let supply = @vdd[dc]
+let half = supply / 2
+let settle = 3n
+let chunk = 0.5n
 let code = 0
 foreach b2 0 1
   foreach b1 0 1
@@ -26,21 +34,63 @@ foreach b2 0 1
         alterparam b1 = $b1
         alterparam b2 = $b2
         reset
-        tran 5p 35n 0 10p
 
-        * five periods after 15 ns, crossings at half the settled supply
-        let half = v(vdd)[length(v(vdd)) - 1] / 2
+        * The transient is paused every 0.5 ns and resumed until three rising and three
+        * falling edges follow the settling time, so a slow band costs no time in a fast one.
+        let until = settle + chunk
+        stop when time > $&until
+        tran 5p 40n 0 10p
+        let edges = 0
+        let chunks = 1
+        while edges < 3
+          let above = v(out) gt half
+          let late = time gt settle
+          let last = length(above) - 1
+          let toggle = above[1,$&last] - above[0,$&last - 1]
+          let window = late[0,$&last - 1]
+          let rises = mean((toggle gt 0.5) * window) * last
+          let falls = mean((toggle lt -0.5) * window) * last
+          let edges = rises
+          if falls < rises
+            let edges = falls
+          end
+          if edges < 3
+            if chunks >= 70
+              break
+            end
+            let until = until + chunk
+            let chunks = chunks + 1
+            delete all
+            stop when time > $&until
+            resume
+          end
+        end
+        delete all
+
+        * Two whole periods are timed from rising and from falling edges. The output slicers'
+        * bias is still recovering and moves the two in opposite directions, so their mean is used.
         let mid = v(out) - half
-        meas tran period trig mid val=0 rise=1 td=15n targ mid val=0 rise=6 td=15n
-        meas tran supply avg i(vdd) from=15n to=35n
-        meas tran high max v(out) from=15n to=35n
-        meas tran low min v(out) from=15n to=35n
-        let ghz = 5 / period / 1e9
-        let ma = -supply * 1e3
-        let pct = 100 * (high - low) / (2 * half)
+        meas tran rise1 when mid=0 rise=1 td=$&settle
+        meas tran rise2 when mid=0 rise=2 td=$&settle
+        meas tran rise3 when mid=0 rise=3 td=$&settle
+        meas tran fall1 when mid=0 fall=1 td=$&settle
+        meas tran fall2 when mid=0 fall=2 td=$&settle
+        meas tran fall3 when mid=0 fall=3 td=$&settle
+        meas tran current avg i(vdd) from=$&rise1 to=$&rise3
+        meas tran top max v(out) from=$&rise1 to=$&rise3
+        meas tran bottom min v(out) from=$&rise1 to=$&rise3
+
+        * figures
+        let first = (rise2 - rise1 + fall2 - fall1) / 2
+        let second = (rise3 - rise2 + fall3 - fall2) / 2
+        let ghz = 2 / (first + second) / 1e9
+        let pct = 100 * (first - second) / second
+        let ma = -current * 1e3
+        let span = 100 * (top - bottom) / supply
         echo "band$&code$level = $&ghz"
+        echo "drift$&code$level = $&pct"
         echo "idd$&code$level = $&ma"
-        echo "swing$&code$level = $&pct"
+        echo "swing$&code$level = $&span"
         destroy all
       end
       let code = code + 1

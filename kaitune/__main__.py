@@ -20,7 +20,8 @@ def build(arguments):
 
 def tune_bench(corner, netlist, folder):
     deck = (ROOT / "benches" / "tune.sp").read_text()
-    expect = [f"band{code}{level}" for code in range(tune.BANDS) for level in ("_lo", "_hi")]
+    expect = [f"{kind}{code}{level}" for kind in ("band", "drift")
+              for code in range(tune.BANDS) for level in tune.LEVELS]
     values = bench.run(deck, corner, folder, netlists=[netlist], expect=expect)
     return values, tune.figures(values)
 

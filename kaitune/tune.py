@@ -9,15 +9,33 @@ from pathlib import Path
 BANDS = 8
 VCTRL_LOW = 0.3
 VCTRL_HIGH = 0.9
+LEVELS = ("_lo", "_hi")
 TARGET = (1.0e9, 1.4e9)
+
+# The bench times two periods after its settling time. A point whose frequency moves by
+# more than this between them, in percent, has not settled and fails the run.
+DRIFT_LIMIT = 0.5
+
+
+def _finite(value, what):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ValueError(f"{what} {value!r} is not a finite number")
+    return float(value)
 
 
 def _positive(value, what="frequency"):
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise ValueError(f"{what} {value!r} is not a number")
-    if not math.isfinite(value) or value <= 0:
+    if _finite(value, what) <= 0:
         raise ValueError(f"{what} {value!r} is not a positive finite number")
     return float(value)
+
+
+def _readings(values, kind):
+    """The tune bench's figure kind{code}{level} for every point, in the bench's order."""
+    names = [f"{kind}{code}{level}" for code in range(BANDS) for level in LEVELS]
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise ValueError(f"tune bench printed no {', '.join(missing)}")
+    return {name: values[name] for name in names}
 
 
 def cover_pct(bands, low=TARGET[0], high=TARGET[1]):
@@ -44,14 +62,9 @@ def cover_pct(bands, low=TARGET[0], high=TARGET[1]):
 
 def band_frequencies(values):
     """[(f at 0.3 V, f at 0.9 V)] for every band code, from the tune bench's figures in GHz."""
-    bands = []
-    for code in range(BANDS):
-        names = (f"band{code}_lo", f"band{code}_hi")
-        missing = [name for name in names if name not in values]
-        if missing:
-            raise ValueError(f"tune bench printed no {', '.join(missing)}")
-        bands.append(tuple(_positive(values[name]) * 1e9 for name in names))
-    return bands
+    readings = _readings(values, "band")
+    return [tuple(_positive(readings[f"band{code}{level}"]) * 1e9 for level in LEVELS)
+            for code in range(BANDS)]
 
 
 def operating_point(values, target=1.2e9, middle=0.6):
@@ -70,14 +83,19 @@ def operating_point(values, target=1.2e9, middle=0.6):
 
 def output_swings(values):
     """Peak-to-peak output swing of every point, in percent of the supply."""
-    names = [f"swing{code}{level}" for code in range(BANDS) for level in ("_lo", "_hi")]
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise ValueError(f"tune bench printed no {', '.join(missing)}")
-    return [_positive(values[name], "swing") for name in names]
+    return [_positive(value, name) for name, value in _readings(values, "swing").items()]
+
+
+def check_settled(values, limit=DRIFT_LIMIT):
+    """Fail on any point whose frequency moved by more than limit percent between its two periods."""
+    for name, value in _readings(values, "drift").items():
+        if abs(_finite(value, name)) > limit:
+            raise ValueError(f"{name} = {value:.3g} %: the frequency moved by more than {limit} % "
+                             f"between the two timed periods, so the point has not settled")
 
 
 def figures(values):
+    check_settled(values)
     bands = band_frequencies(values)
     kvco = [(high - low) / (VCTRL_HIGH - VCTRL_LOW) / 1e9 for low, high in bands]
     return {"cover_pct": cover_pct(bands), "kvco_min_ghz_v": min(kvco), "kvco_max_ghz_v": max(kvco),

@@ -1,5 +1,5 @@
 # ==============================================================================
-# tests/test_tune.py         Band coverage computation
+# tests/test_tune.py         Band coverage and settling of the tune bench
 # ==============================================================================
 
 import subprocess
@@ -69,6 +69,7 @@ def values(**changes):
         table[f"band{code}_lo"] = 0.8 + 0.1 * code
         table[f"band{code}_hi"] = 1.2 + 0.1 * code
         table[f"swing{code}_lo"] = table[f"swing{code}_hi"] = 99.0
+        table[f"drift{code}_lo"] = table[f"drift{code}_hi"] = 0.0
     table.update(changes)
     return table
 
@@ -98,6 +99,36 @@ def test_missing_band_figure():
         tune.figures(table)
 
 
+@pytest.mark.parametrize("drift", [0.49, -0.49])
+def test_drift_just_inside_the_limit(drift):
+    assert tune.figures(values(drift3_hi=drift))["cover_pct"] == pytest.approx(100)
+
+
+@pytest.mark.parametrize("drift", [0.51, -0.51])
+def test_drift_just_past_the_limit(drift):
+    with pytest.raises(ValueError, match="drift3_hi"):
+        tune.figures(values(drift3_hi=drift))
+
+
+def test_drift_past_the_limit_in_either_of_two_points():
+    for first, second in ((0.1, 0.6), (0.6, 0.1)):
+        with pytest.raises(ValueError, match="not settled"):
+            tune.figures(values(drift0_lo=first, drift7_hi=second))
+
+
+def test_missing_drift_figure():
+    table = values()
+    del table["drift6_lo"]
+    with pytest.raises(ValueError, match="drift6_lo"):
+        tune.figures(table)
+
+
+@pytest.mark.parametrize("drift", [float("nan"), float("inf"), "0.1", None, True])
+def test_garbled_drift_figure(drift):
+    with pytest.raises(ValueError, match="drift2_lo"):
+        tune.figures(values(drift2_lo=drift))
+
+
 def post(folder):
     return subprocess.run([sys.executable, "-m", "kaitune.tune", str(folder)], cwd=ROOT,
                           capture_output=True, text=True)
@@ -112,6 +143,20 @@ def test_post_step_prints_coverage(tmp_path):
 
 def test_post_step_fails_on_garbled_log(tmp_path):
     (tmp_path / "run.log").write_text("band0_lo = 0.8\nband0_hi = \n")
+    assert post(tmp_path).returncode != 0
+
+
+def test_post_step_fails_on_unsettled_point(tmp_path):
+    table = values(drift4_lo=-0.8)
+    (tmp_path / "run.log").write_text("".join(f"{name} = {value}\n" for name, value in table.items()))
+    result = post(tmp_path)
+    assert result.returncode != 0
+    assert "drift4_lo" in result.stderr
+
+
+def test_post_step_fails_on_garbled_drift(tmp_path):
+    lines = [f"{name} = {value}\n" for name, value in values().items() if name != "drift1_hi"]
+    (tmp_path / "run.log").write_text("".join(lines) + "drift1_hi = 0.1.2\n")
     assert post(tmp_path).returncode != 0
 
 
