@@ -20,10 +20,14 @@ The table below gives the measured cost of each item that runs in CI at this ste
      - 0.24
      - 10 (all cells)
      - ``signoff run signoff/pll.toml --only drc,lvs,pex`` under ``/usr/bin/time``: 6.0 s wall, 13.0 s user, 1.3 s system
-   * - ``tune``, 4 corners, 16 points of 35 ns each, extracted ``vco``
-     - 20.8
+   * - ``tune``, 4 corners, 16 points from their operating points, ``vco`` extracted with capacitance only
+     - 3.5
      - 8 (``tune``, ``cp``, ``droop`` and ``divider``)
-     - ``signoff run signoff/pll.toml`` at the commit that made the VCO latches half-strength, on 8 cores: 5 min 14 s wall, 20 min 48 s user for the whole run, nearly all of it the 64 ngspice runs
+     - ``signoff sim signoff/pll.toml tune --corner C`` at commit a5b0829 under ``/usr/bin/time``, three corners at a time on 3 cores: 54.2, 51.9, 50.2 and 52.4 core-seconds at tt, slow_hot, fast_cold and fast_hot, extraction included
+   * - ``tune`` as above, ``vco`` extracted with wire resistance
+     - 6.8
+     - the same 8
+     - ``signoff sim`` of a copy of ``signoff/pll.toml`` with ``parasitics = "rc"`` on ``vco``, commit 32edbae, under ``/usr/bin/time``: 100.5, 103.5, 103.5 and 98.6 core-seconds at tt, slow_hot, fast_cold and fast_hot, extraction included
    * - ``cp``, 4 corners and 30 mismatch samples, extracted ``cp``
      - 1.7
      - 4 (30 samples) and part of the 8 above
@@ -33,9 +37,9 @@ The table below gives the measured cost of each item that runs in CI at this ste
      - 14 (all fault reruns)
      - the faults check of the same sign-off run: 13 s wall on 8 cores
    * - ``make test``
-     - 0.8
+     - 1.0
      - 10 (builds and tests)
-     - pytest on 8 cores, one worker: 48 s wall, of which the charge-pump pulse test takes about 30 s
+     - ``OMP_NUM_THREADS=1 taskset -c 5,6,7 .venv/bin/python -m pytest -q tests`` at commit a5b0829 under ``/usr/bin/time``, one worker: 57.4 s wall, 57.3 core-seconds, of which ``tests/test_tune_frequency.py`` takes 10.7 and the charge-pump pulse test about 30
    * - Whole ``.ci/run`` on a clean clone, VCO only
      - 23.6
      - 120
@@ -48,4 +52,4 @@ The table below gives the measured cost of each item that runs in CI at this ste
 2. Overrun
 ==========
 
-The ``tune`` bench alone costs 20.8 core-minutes against the 8 that the plan gives to four benches. Each point of the extracted ring costs 10 to 27 s of one core, because the ring runs at up to 2.5 GHz under a largest step of 10 ps and the run lasts 35 ns, which the bias needs to settle (the frequency moved by 7 % between 9 ns and 13 ns after the supply ramp). A largest step of 20 ps cut the cost of a point by 10 to 45 % but read the frequency up to 1.1 % low at 2.47 GHz, so it was not taken. The whole CI run still ends in about 12 minutes on 2 cores. User time differs between the two whole runs by more than the charge pump's share, so those two figures are good to about 15 %. Later benches must be budgeted against what is left, 96 core-minutes.
+The ``tune`` bench now costs 3.5 core-minutes for four corners with capacitance only and 6.8 with wire resistance, against 20.8 and about 36 in its former form, which ran 35 ns per point from the supply ramp and took 511 and 487 core-seconds at tt and slow_hot with wire resistance (commit 7ab1a7f). The saving comes from starting every point from its operating point, where the bias is already settled, and from stopping each transient once two periods after 3 ns are complete (``doc/datasheet.rst`` section 1.6). Every point still costs about 1 s of one core for the reset and the operating point, and the ring is still simulated with a largest step of 10 ps. In a single run of band 7 at 0.9 V at fast_cold with wire resistance, 20 ps read 2.379 GHz against 2.403 GHz at 10 ps and 2.409 GHz at 5 ps, so 20 ps was not taken. With ``cp`` at 1.7 core-minutes, ``tune`` and ``cp`` together take 5.2 core-minutes with capacitance only and 8.5 with wire resistance on the VCO, so the 8 core-minutes that the plan gives to ``tune``, ``cp``, ``droop`` and ``divider`` are exceeded once the VCO is extracted with wire resistance, before ``droop`` and ``divider`` exist. The rows of the whole CI runs above were measured with the former bench.

@@ -67,7 +67,7 @@ The values below were printed by ``kaitune size`` at the commit that centred the
      - 18,260 um2 drawn
      - about 19,500 um2
 
-The worst case of each figure over the corners is listed next. The rows of measured corners and bands use the band frequencies of the extracted VCO and Icp at 0.6 V of the extracted charge pump (``kaitune/records/measured.toml``, copied from the runs named in the datasheet), with the passives of the same corner.
+The worst case of each figure over the corners is listed next. The rows of measured corners and bands use the band frequencies of the extracted VCO and Icp at 0.6 V of the extracted charge pump (``kaitune/records/measured.toml``, copied from a sign-off run of the former ``tune`` bench, which read the 0.3 V points up to 3 % low, see section 1.7 of the datasheet), with the passives of the same corner.
 
 .. list-table::
    :header-rows: 1

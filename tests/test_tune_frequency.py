@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy
 import pytest
 
-from kaitune import bench
+from kaitune import bench, tune
 
 ROOT = Path(__file__).resolve().parent.parent
 SETTLE = 3e-9
@@ -59,14 +59,14 @@ def average_supply_ma(path, start=SETTLE):
 
 @pytest.mark.parametrize("code, level", [(0, "_lo"), (3, "_hi")])
 def test_bench_frequency_against_edge_count(tmp_path, code, level):
-    # The deck runs on to twelve edges here, so the count spans ten more periods than the bench times.
+    # The deck runs on to twelve edges here, so the count spans at least eleven periods against the bench's two.
     folder = tmp_path / "tune"
     values = bench.run(one_point_deck(code, level, edges=12), "tt", folder,
                        netlists=[ROOT / "netlist" / "vco.spice"], expect=[f"band{code}{level}"])
     assert len(middle_crossings(folder / "out.txt")) >= 12
     assert values[f"band{code}{level}"] * 1e9 == pytest.approx(rising_edge_frequency(folder / "out.txt"), rel=0.01)
     assert values[f"idd{code}{level}"] == pytest.approx(average_supply_ma(folder / "out.txt"), rel=0.01)
-    assert abs(values[f"drift{code}{level}"]) < 0.5
+    assert abs(values[f"drift{code}{level}"]) < tune.DRIFT_LIMIT
 
 
 def test_bench_stops_within_a_chunk_of_the_third_edges(tmp_path):
