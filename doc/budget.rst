@@ -39,7 +39,7 @@ The table below gives the measured cost of each item that runs in CI at this ste
    * - ``make test``
      - 1.0
      - 10 (builds and tests)
-     - ``OMP_NUM_THREADS=1 taskset -c 5,6,7 .venv/bin/python -m pytest -q tests`` at commit a5b0829 under ``/usr/bin/time``, one worker: 57.4 s wall, 57.3 core-seconds, of which ``tests/test_tune_frequency.py`` takes 10.7 and the charge-pump pulse test about 30
+     - ``OMP_NUM_THREADS=1 taskset -c 5,6,7 .venv/bin/python -m pytest -q tests`` at commit a5b0829 under ``/usr/bin/time``, one worker: 57.4 s wall, 57.3 core-seconds, of which ``tests/test_tune_frequency.py`` takes 10.7 and the charge-pump pulse test 18 (``--durations``)
    * - Whole ``.ci/run`` on a clean clone, VCO only
      - 23.6
      - 120
