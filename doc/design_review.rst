@@ -70,7 +70,7 @@ The plan was reviewed before design work began, and ten findings (R1 to R10) cha
      - With wire resistance extracted, the VCO covers 62.0 % of 1.0 to 1.4 GHz at slow_hot, because its supply network leaves devices 45 to 250 Ohm from the pins.
      - high
      - Every cell extracted with ``parasitics = "rc"``, and a VCO supply network for which wire resistance moves no tune point by more than 2 %.
-     - ``lpf`` is extracted with "rc" from its first run. ``tuning_cover`` on the "rc" VCO at four corners (not built yet, open in ``signoff/pending``).
+     - ``lpf`` is extracted with "rc" from its first run. The ``tune`` bench was rebuilt to 6.8 core-minutes for four corners on the "rc" VCO, against about 36 (``doc/budget.rst``). ``tuning_cover`` on the "rc" VCO at four corners (not built yet, open in ``signoff/pending``).
    * - R12
      - The extracted charge pump delivers up to 10.3 % charge mismatch per 1 ns pulse at slow_hot while the DC row reads 0.1 to 0.4 %.
      - high
