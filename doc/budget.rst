@@ -56,6 +56,10 @@ The table below gives the measured cost of each item that runs in CI at this ste
      - 0.3
      - 10 (all cells)
      - the same checks of ``signoff run signoff/pll.toml -v`` at the commit that added the filter's sizing: 9 s wall on 8 cores
+   * - Whole ``.ci/run`` on a clean clone, VCO, charge pump, filter, fault and the rebuilt ``tune`` bench
+     - 7.7
+     - 120
+     - clean clone of the commit that merged the rebuilt ``tune`` bench, ``taskset -c 0,1``, empty ``HOME``: 4 min 47 s wall, 7 min 27 s user, 212 tests passed, SIGNOFF OPEN
    * - Whole ``signoff run``, VCO, charge pump, filter and fault
      - 18.2
      - 112 (all benches and checks)
