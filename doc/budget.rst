@@ -60,6 +60,10 @@ The table below gives the measured cost of each item that runs in CI at this ste
      - 7.7
      - 120
      - clean clone of the commit that merged the rebuilt ``tune`` bench, ``taskset -c 0,1``, empty ``HOME``: 4 min 47 s wall, 7 min 27 s user, 212 tests passed, SIGNOFF OPEN
+   * - Whole ``.ci/run`` on a clean clone, every cell extracted with "rc"
+     - 20.5
+     - 120
+     - clean clone of the commit that set ``parasitics = "rc"`` on every cell, ``taskset -c 0,1``, empty ``HOME``: 11 min 27 s wall, 20 min 16 s user, 212 tests passed, SIGNOFF OPEN; the spec check took 522 s of wall time there
    * - Whole ``signoff run``, VCO, charge pump, filter and fault
      - 18.2
      - 112 (all benches and checks)
