@@ -52,7 +52,7 @@ netlist/%.spice: kaitune/cells/%.py kaitune/records/%.toml kaitune/cells/__init_
 
 layouts: $(LAYOUTS)
 
-build/gds/%.gds: kaitune/layout/%.py kaitune/layout/kit.py kaitune/records/%.toml
+build/gds/%.gds: kaitune/layout/%.py kaitune/layout/kit.py kaitune/layout/route.py kaitune/records/%.toml
 	mkdir -p build/gds
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r kaitune/layout/$*.py -rd out=$@
 

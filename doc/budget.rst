@@ -64,6 +64,22 @@ The table below gives the measured cost of each item that runs in CI at this ste
      - 20.5
      - 120
      - clean clone of the commit that set ``parasitics = "rc"`` on every cell, ``taskset -c 0,1``, empty ``HOME``: 11 min 27 s wall, 20 min 16 s user, 212 tests passed, SIGNOFF OPEN; the spec check took 522 s of wall time there
+   * - ``tune`` as above, ``vco`` with its supply network, extracted with wire resistance
+     - 7.2 to 11.2
+     - the same 8
+     - ``signoff sim signoff/pll.toml tune --corner C --out build/DIR`` under ``/usr/bin/time`` at the commit that added the network: 108.9 and 107.8 core-seconds at tt and slow_hot in one set of runs, and 166.4, 183.8, 167.0 and 156.3 at tt, slow_hot, fast_cold and fast_hot in a later one, two at a time, while a fixed Python loop took 1.4 s and then 1.7 to 2.4 s on the same machine; the same deck and netlist, so the spread is the host's speed
+   * - ``tune`` at slow_hot with -40 C, row ``vco_high_band_cold``
+     - 1.8 to 2.4
+     - the same 8
+     - one more run of the deck above at slow_hot, same runs (148.5 core-seconds under load)
+   * - ``cp``, 4 corners and 30 mismatch samples, extracted ``cp`` with its supply network
+     - 1.7
+     - 4 (30 samples) and part of the 8 above
+     - not measured again; the deck and the cell's device count are unchanged
+   * - Whole ``signoff run``, every cell with "rc", the supply network and the resized filter
+     - 25.6
+     - 112 (all benches and checks)
+     - ``signoff run signoff/pll.toml -v`` under ``/usr/bin/time`` in ``/work/main`` at the commit that added the network, 8 cores: 6 min 1 s wall, 25 min 18 s user, 15 s system
    * - Whole ``signoff run``, VCO, charge pump, filter and fault
      - 18.2
      - 112 (all benches and checks)
@@ -73,3 +89,5 @@ The table below gives the measured cost of each item that runs in CI at this ste
 ==========
 
 The ``tune`` bench now costs 3.5 core-minutes for four corners with capacitance only and 6.8 with wire resistance, against 20.8 and about 36 in its former form, which ran 35 ns per point from the supply ramp and took 511 and 487 core-seconds at tt and slow_hot with wire resistance (commit 7ab1a7f). The saving comes from starting every point from its operating point, where the bias is already settled, and from stopping each transient once two periods after 3 ns are complete (``doc/datasheet.rst`` section 1.6). Every point still costs about 1 s of one core for the reset and the operating point, and the ring is still simulated with a largest step of 10 ps. In a single run of band 7 at 0.9 V at fast_cold with wire resistance, 20 ps read 2.379 GHz against 2.403 GHz at 10 ps and 2.409 GHz at 5 ps, so 20 ps was not taken. With ``cp`` at 1.7 core-minutes, ``tune`` and ``cp`` together take 5.2 core-minutes with capacitance only and 8.5 with wire resistance on the VCO, so the 8 core-minutes that the plan gives to ``tune``, ``cp``, ``droop`` and ``divider`` are exceeded once the VCO is extracted with wire resistance, before ``droop`` and ``divider`` exist. The rows of the whole CI runs above were measured with the former bench.
+
+With its supply network the VCO's extracted netlist holds 2,094 resistors, and ``tune`` takes about 7.2 core-minutes for four corners at the speed of the first set of runs (tt and slow_hot measured, times two), within the 8 core-minutes set for it, but 11.2 in a later set on the same machine while it ran about 1.7 times slower. The row ``vco_high_band_cold`` adds one more run at slow_hot with -40 C. ``tune`` and ``cp`` together therefore take 10.7 to 15.3 core-minutes, over the plan's 8 for ``tune``, ``cp``, ``droop`` and ``divider``. A whole ``.ci/run`` stays well inside its 120 core-minutes.

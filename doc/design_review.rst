@@ -70,7 +70,7 @@ The plan was reviewed before design work began, and ten findings (R1 to R10) cha
      - With wire resistance extracted, the VCO covers 62.0 % of 1.0 to 1.4 GHz at slow_hot, because its supply network leaves devices 45 to 250 Ohm from the pins.
      - high
      - Every cell extracted with ``parasitics = "rc"``, and a VCO supply network for which wire resistance moves no tune point by more than 2 %.
-     - ``lpf`` is extracted with "rc" from its first run. The ``tune`` bench was rebuilt to 6.8 core-minutes for four corners on the "rc" VCO, against about 36 (``doc/budget.rst``). ``tuning_cover`` on the "rc" VCO at four corners (not built yet, open in ``signoff/pending``).
+     - ``lpf`` is extracted with "rc" from its first run. The ``tune`` bench was rebuilt to 6.8 core-minutes for four corners on the "rc" VCO, against about 36 (``doc/budget.rst``). The router now draws TopMetal1 supply trunks, Metal5 straps over every tap row with two-cut stacks, TopMetal1 straps over ``vdd``, a Metal3 rail over ``vg`` and two-cut terminals, for every cell. ``tuning_cover`` holds at 100 % at four corners and at slow_hot with -40 C, with rows ``vco_low_band`` and ``vco_high_band`` (5 % beyond both ends of the range) and ``vco_high_band_cold``. Every tune point with "rc" lies within +1.16 % (tt) and -1.86 % (slow_hot) of "c" (``doc/datasheet.rst`` section 1.7, at the commit that added the network).
    * - R12
      - The extracted charge pump delivers up to 10.3 % charge mismatch per 1 ns pulse at slow_hot while the DC row reads 0.1 to 0.4 %.
      - high
@@ -320,7 +320,7 @@ The precharge section of ``doc/plan_changes.rst`` was changed in plan step 3: th
      - A filter left above the mid rail (after a one-period resetb pulse, a runaway or a lost reference) is pulled down by nmos switches whose source sits on the mid rail. At ss, -40 C and 1.08 V the count ended 69 mV off from 0.75 V and 362 mV off from 1.08 V.
      - medium
      - An input ``dis`` pulls the mid rail to vss for the first 8 reference periods of precharge, so the switches discharge the filter with full gate drive, and the switches were widened from 40 um to 70 um by ``kaitune size``. The count stays at 64 periods.
-     - ``lpf_down`` from the filter at vdd (row ``lpf_precharge_down`` at four corners, built), and the crossings run of ``lpf_pre`` and ``lpf_down``: 339 ns at ss, -40 C, against 426 ns.
+     - ``lpf_down`` from the filter at vdd (row ``lpf_precharge_down`` at four corners, built), and the crossings run of ``lpf_pre`` and ``lpf_down``: 339 ns at ss, -40 C, against 426 ns, and 323 ns with the resized filter and its 120 um switches.
    * - V2
      - The section called slow_hot the slowest corner of precharge, but ss at -40 C is slower.
      - low
@@ -330,7 +330,7 @@ The precharge section of ``doc/plan_changes.rst`` was changed in plan step 3: th
      - The section does not give the switches' length. At 0.25 um the pair would leak 2.9 nA at fast_hot, over the 2 nA share.
      - low
      - The record holds 0.13 um, the length at which the kit's lv nmos leaks least.
-     - ``lpf`` bench, row ``lpf_leak``: 0.80 nA at fast_hot with 70 um switches.
+     - ``lpf`` bench, row ``lpf_leak``: 0.80 nA at fast_hot with 70 um switches, 1.38 nA with the 120 um switches that the resized filter needs.
    * - V4
      - "The pull-ups draw no current" is not literally true: with ``pre`` low the cell draws 0.21 uA at fast_hot, mostly gate tunnelling from the middle nodes.
      - low

@@ -38,9 +38,9 @@ At the plan's point (4 MHz, 60 degrees, 50 uA, 0.8 GHz/V, N = 8) this gives b = 
 
    K_{design} = \sqrt{K_{min} K_{max}} \cdot \sqrt{(1 - s)(1 + s)} = 0.685 \ \text{GHz/V}
 
-with s the Icp spread, and raises the nominal phase margin in steps of 0.5 degrees until the worst corner keeps the floor. Each step is scored at the four corners with the kit's wcs and bcs passives (R and C of rppd and cap_cmim scaled by the sheet resistance and area capacitance of the corner's section of the kit's corner libraries), over the KVCO range and Icp spread, and at the Icp of the crossings (34.8 uA and 66.8 uA, finding R13). The search stopped at 62.5 degrees.
+with s the Icp spread, and raises the nominal phase margin in steps of 0.5 degrees until the worst corner keeps the floor. Each step is scored at the four corners with the kit's wcs and bcs passives (R and C of rppd and cap_cmim scaled by the sheet resistance and area capacitance of the corner's section of the kit's corner libraries), over the KVCO range and Icp spread, and at the Icp of the crossings (34.8 uA and 66.8 uA, finding R13). The search stopped at 66.0 degrees, because the least KVCO of the bands with wire resistance, 0.397 GHz/V at slow_hot, meets the crossings' 34.8 uA with the passives of fast_cold.
 
-The values below were printed by ``kaitune size`` at the commit that centred the loop gain. The same command writes ``kaitune/records/lpf.toml``, which the ``lpf`` generator and layout read.
+The values below were printed by ``kaitune size`` at the commit that added the VCO's supply network and renewed the measured figures. The same command writes ``kaitune/records/lpf.toml``, which the ``lpf`` generator and layout read.
 
 .. list-table::
    :header-rows: 1
@@ -49,25 +49,25 @@ The values below were printed by ``kaitune size`` at the commit that centred the
      - Sized
      - Plan's starting point
    * - R
-     - 6.247 kOhm
+     - 6.151 kOhm
      - 5.4 kOhm
    * - C1
-     - 26.03 pF
+     - 30.43 pF
      - 27.4 pF
    * - C2
-     - 1.658 pF
+     - 1.440 pF
      - 2.1 pF
    * - Nominal phase margin
-     - 62.5 deg
+     - 66.0 deg
      - 60 deg
    * - Unity gain at the design point
      - 4.000 MHz
      - 4 MHz
    * - MIM area, C1 plus C2
-     - 18,260 um2 drawn
+     - 21,110 um2 drawn
      - about 19,500 um2
 
-The worst case of each figure over the corners is listed next. The rows of measured corners and bands use the band frequencies of the extracted VCO and Icp at 0.6 V of the extracted charge pump (``kaitune/records/measured.toml``, copied from a sign-off run of the former ``tune`` bench, which read the 0.3 V points up to 3 % low, see section 1.7 of the datasheet), with the passives of the same corner.
+The worst case of each figure over the corners is listed next. The rows of measured corners and bands use the band frequencies of the extracted VCO and Icp at 0.6 V of the extracted charge pump (``kaitune/records/measured.toml``, copied from the ``tune`` and ``cp`` runs on the cells extracted with wire resistance that section 1.2 and 2.2 of the datasheet name), with the passives of the same corner.
 
 .. list-table::
    :header-rows: 1
@@ -78,33 +78,33 @@ The worst case of each figure over the corners is listed next. The rows of measu
      - Greatest
      - At
    * - Phase margin, measured corners and bands
-     - 62.38 deg
-     - fast_hot, band 1
-     - 62.50 deg
-     - slow_hot, band 4
-   * - Unity gain, measured corners and bands
-     - 3.19 MHz
+     - 65.22 deg
      - slow_hot, band 7
-     - 5.20 MHz
+     - 66.00 deg
+     - tt, band 5
+   * - Unity gain, measured corners and bands
+     - 2.52 MHz
+     - slow_hot, band 7
+     - 5.23 MHz
      - fast_cold, band 7
    * - Secant KVCO of the bands
-     - 0.508 GHz/V
+     - 0.397 GHz/V
      - slow_hot, band 7
-     - 0.960 GHz/V
+     - 0.970 GHz/V
      - fast_cold, band 7
    * - Icp at 0.6 V
-     - 48.56 uA
+     - 48.30 uA
      - slow_hot
-     - 52.21 uA
+     - 51.85 uA
      - fast_hot
    * - Phase margin over KVCO 0.5 to 1.0 GHz/V and Icp +/-25 %
-     - 55.24 deg
+     - 58.92 deg
      - fast_cold passives, 0.5 GHz/V, 37.5 uA
      -
      -
    * - Phase margin at the crossings' Icp
-     - 54.39 deg
-     - fast_cold passives, 34.8 uA, 0.508 GHz/V
+     - 54.14 deg
+     - fast_cold passives, 34.8 uA, 0.397 GHz/V
      -
      -
 
@@ -115,7 +115,7 @@ At the plan's values the same scoring gave 59.3 degrees at least on the measured
 
 ``acquire.run`` steps the loop from the end of precharge, reference period by reference period, with 16 sub-steps a period and every PFD and divider edge placed inside its sub-step. The filter is integrated exactly for a constant current over each piece: the total charge C1 v1 + C2 vctrl grows with the current, and the voltage across R relaxes with the time constant tau_p towards I tau_p / C2. The VCO phase is integrated with Simpson's rule from the instantaneous vctrl, and the divider edge is found by Newton steps on that integral. The PFD is tri-state with a reset delay of 150 ps, up and dn currents are callables of vctrl that fall to zero within 0.1 V of the rails, and the VCO is a callable of vctrl. The lock detector counts consecutive periods whose phase error lies within a window of 50 ps. The window is provisional until the PFD is designed. A run stops at lock, at a count of periods, or when vctrl leaves 0.15 V to 1.05 V.
 
-For the lock time, ``kaitune size`` starts every corner from both filter nodes at vdd/2, the precharge's mid rail, with the band that calibration would pick (1.2 GHz nearest vctrl = 0.6 V on the measured bands), that band's secant KVCO, and Iup and Idn of the extracted charge pump at 0.3 V, 0.6 V and 0.9 V. The divider is started in step with the reference and half a period late, and the longer time is kept. The time counts from the end of the supply ramp: the precharge count of 64 reference periods (427 ns), then acquisition and the detector's 64 periods. The bias settles within the count, so no further time is added. The table gives the figures printed by ``kaitune size`` at the commit that centred the loop gain.
+For the lock time, ``kaitune size`` starts every corner from both filter nodes at vdd/2, the precharge's mid rail, with the band that calibration would pick (1.2 GHz nearest vctrl = 0.6 V on the measured bands), that band's secant KVCO, and Iup and Idn of the extracted charge pump at 0.3 V, 0.6 V and 0.9 V. The divider is started in step with the reference and half a period late, and the longer time is kept. The time counts from the end of the supply ramp: the precharge count of 64 reference periods (427 ns), then acquisition and the detector's 64 periods. The bias settles within the count, so no further time is added. The table gives the figures printed by ``kaitune size`` at the commit that added the VCO's supply network.
 
 .. list-table::
    :header-rows: 1
@@ -125,21 +125,21 @@ For the lock time, ``kaitune size`` starts every corner from both filter nodes a
      - KVCO, GHz/V
      - Model lock time
    * - tt
-     - 3
-     - 0.680
-     - 1.400 us
+     - 2
+     - 0.643
+     - 1.447 us
    * - slow_hot
      - 5
-     - 0.523
-     - 1.420 us
+     - 0.468
+     - 1.560 us
    * - fast_cold
      - 1
-     - 0.890
-     - 1.273 us
+     - 0.868
+     - 1.400 us
    * - fast_hot
      - 1
-     - 0.802
-     - 1.327 us
+     - 0.790
+     - 1.427 us
 
 Every corner stays within the plan's budget of 1.86 us and the row's 3.0 us. The model's lock time has not yet been compared with a transistor-level lock run, because the ``pll`` top does not exist yet.
 
@@ -218,7 +218,7 @@ Each kind of figure that the model or the tables give is compared once with a ha
 6. Limitations
 ==============
 
-- The loop is scored with band KVCOs of the VCO extracted with capacitance only. With wire resistance the KVCO of the top bands at slow_hot fell to 0.15 GHz/V in review, which this scoring cannot see until the VCO's supply network is mended and the measured file renewed.
+- The loop is scored with the band KVCOs of the VCO extracted with wire resistance. The least, 0.397 GHz/V in band 7 at slow_hot, lies below the 0.5 GHz/V of the range over which the loop is sized, and is scored only on the measured corners and at the crossings' Icp.
 - Secant KVCOs over 0.3 V to 0.9 V are used. The local KVCO at the operating point, which the loop sees, is not characterised yet.
 - ``kaitune size`` writes the filter record only. For the VCO it prints the ring's node capacitance, current and sink width from the device tables, at first order, against the record's sizes, and does not write them, because the VCO record holds sizes retuned on the extracted layout. The first-order ring current agrees with the ring sink's simulated current within 8 % at tt, but the sink width it suggests (64 um at tt, 137 um at fast_hot, for gm/ID = 8 at 0.25 V) is far below the record's 240 um, which was widened so that the ring's virtual ground stays low in the top bands at slow_hot.
 - The lock detector's window of 50 ps is provisional. The optuna search of the plan is not built.

@@ -45,7 +45,7 @@ MIM_AREA      = 1.5e-3    # pF/um2, cap_typ
 MIM_EDGE      = 40e-6     # pF/um
 R_WIDTH       = 1.0       # um
 R_WIRING      = 110.0     # Ohm of extracted wiring in series with R, at tt
-C2_WIRING     = 0.07e-12  # F of switch junctions and wiring on vctrl, at tt
+C2_WIRING     = 0.14e-12  # F of switch junctions and wiring on vctrl, at tt
 C1_UNITS      = 4
 GRID          = 0.05      # um, capacitor sides
 

@@ -102,8 +102,8 @@ def test_schematic_filter_matches_the_drawn_sizes(tmp_path):
     resistance, c1, c2 = hand_values()
     assert figures["r_kohm"] * 1e3 == pytest.approx(resistance, rel=0.02)
     assert figures["c1_pf"] * 1e-12 == pytest.approx(c1, rel=0.01)
-    # the off switches add their junctions to C2
-    assert c2 < figures["c2_pf"] * 1e-12 < 1.05 * c2
+    # the two off switches on vctrl add their junctions to C2, about 70 fF at 120 um
+    assert c2 < figures["c2_pf"] * 1e-12 < c2 + 0.1e-12
     assert values["leak_na"] < 0.1
 
 

@@ -272,17 +272,18 @@ def _pad(array, metal, narrow):
     return snap_box(pad)
 
 
-def via(cell, x, y, bottom="Metal1", top="Metal2", columns=1, rows=1, narrow=None):
+def via(cell, x, y, bottom="Metal1", top="Metal2", columns=1, rows=1, narrow=None, space=None):
     """A via array centred at (x, y) on every level from bottom to top; returns {metal: pad}.
 
     narrow "x" or "y" (or a dict of them by metal) keeps a pad to its side enclosure on that
     axis, so that a single via is as wide as a minimum wire (0.21 um on Metal1, 0.20 um above).
-    Such a pad grows along the other axis to the minimum area.
+    Such a pad grows along the other axis to the minimum area. space overrides the cut space.
     """
     first, last = METALS.index(bottom), METALS.index(top)
     if last <= first:
         raise ValueError(f"via from {bottom} to {top}")
-    space = VIA_SPACE_ARRAY if columns > 3 and rows > 3 else VIA_SPACE
+    if space is None:
+        space = VIA_SPACE_ARRAY if columns > 3 and rows > 3 else VIA_SPACE
     pitch = VIA_SIZE + space
     width, height = (columns - 1) * pitch + VIA_SIZE, (rows - 1) * pitch + VIA_SIZE
     x0, y0 = snap(x - width / 2), snap(y - height / 2)

@@ -75,18 +75,19 @@ VIA_REACH      = 0.37   # half the length of a minimum-area Metal3 via pad
 TRUNK_PITCH    = 0.45   # Metal4 trunks and risers
 RISER_REACH    = 3      # most rows a riser may cross before a net takes a trunk
 RISER_ROOM     = 3.00   # least range of x for a riser
-RISER_CLEAR    = 0.48   # beyond the ends of a riser or Metal4 stub, for its via pads
-TRUNK_MARGIN   = 1.50   # last trunk to the rows
+RISER_CLEAR    = 0.50   # beyond the ends of a riser or Metal4 stub, for its two-cut via pads
+TRUNK_MARGIN   = 2.80   # last trunk to the rows, beyond the rail link
 CHANNEL_MARGIN = 0.20   # row top to the first track
 ROW_SPACE      = 0.50   # between rows with no channel, for the NWell to substrate tie space
-CHANNEL_TOP    = 0.60   # last track to the next row, whose terminal pads may reach its edge
+CHANNEL_TOP    = 0.85   # last track to the next row, whose gate terminal pads reach into the channel
 PIN_LENGTH     = 1.00
-RAIL_Y         = 0.71   # Metal2 rail centre, above the tap row's Metal1 by the Metal1 space of its vias
-RAIL_WIDTH     = 0.60
+RAIL_WIDTH     = 2.00   # the ring's tail current runs along it
 RAIL_SPACE     = 0.30   # rail to the Metal2 of other nets, over the wide-metal space
-RAIL_LINK_X    = -0.60  # Metal2 link between the rails of one net, between the rows and the trunks
-RAIL_LINK      = 0.80   # carries the whole ring current
-TERMINAL_DROP  = 0.67   # top of a strip to the bottom of its Metal2 terminal pad
+RAIL_Y         = 0.25 + RAIL_SPACE + RAIL_WIDTH / 2   # clear of the Metal2 pads of the tap's vias
+RAIL_LINK_X    = -1.20  # Metal2 link between the rails of one net, between the rows and the trunks
+RAIL_LINK      = 2.00   # carries the whole ring current
+TERMINAL_DROP  = 0.95   # top of a strip to the bottom of its two-cut Metal2 terminal pad
+RAIL_M3_INSET  = 0.10   # Metal3 rail inside the Metal2 one, over the wide-metal space from the tap stacks
 RING_MARGIN    = 1.00   # cell content to the inner edge of a guard ring
 
 # TopVia1 over a Metal5 island
@@ -94,6 +95,22 @@ TOPVIA_SIZE  = 0.42
 TOPVIA_M5    = 0.10
 TOPVIA_TM1   = 0.42
 STACK        = {"Metal2": "x", "Metal3": "x", "Metal4": "x", "Metal5": "x"}
+
+# Supplies: a TopMetal1 trunk per tapped net left of the rows, a Metal5 strap over each tap
+# row, and two-cut stacks from the tap up to the strap. Cuts keep the array space, because
+# Magic merges cuts that lie closer and extracts them as one.
+SUPPLY_WIDTH = 3.00
+SUPPLY_SPACE = 2.00     # between the trunks, over the TopMetal1 space
+SUPPLY_CLEAR = 1.20     # last Metal4 trunk to the first supply trunk
+SUPPLY_PIN   = 2.00
+STRAP_WIDTH  = 1.60     # least strap, and its TopVia1 enclosure by the trunk
+TM1_STRAP    = 1.80     # TopMetal1 over the inner supply's straps, beyond the TopMetal1 width
+STRAP_PITCH  = 2.50     # tap stacks along a row
+STRAP_START  = 1.00     # tap's left end to the first stack, clear of the rail link
+CUT_SPACE    = 0.29
+CUT_PITCH    = 0.48     # VIA_SIZE + CUT_SPACE
+TWO_CUTS     = 1.00     # least strip length for a terminal of two cuts
+TAP_STACK    = {"Metal1": "y", "Metal2": "y", "Metal3": "x", "Metal4": "x", "Metal5": "x"}
 
 
 class Row:
@@ -107,15 +124,20 @@ class Row:
         self.rails = []       # (net, box) on Metal2
         self.places = {}      # left x of each device path
         self.stacks = []      # x of via stacks that hold Metal4
+        self.doubled = {}     # x of terminals with two cuts: -1 if the second is below, 1 if above
         self.height = 0.0
         self.width = 0.0
         self.y = 0.0
         self.flipped = False  # mirrored, terminals reach down into the channel below
 
-    def terminal(self, net, x, y, bottom="Metal1", narrow="x"):
-        """Via from bottom to Metal2 at (x, y), the start of a stub."""
+    def terminal(self, net, x, y, bottom="Metal1", narrow="x", cuts=1, up=False):
+        """Via from bottom to Metal2 at (x, y), the start of a stub; a second cut goes below, or above if up."""
         if bottom == "Metal1":
-            kit.via(self.cell, x, y, "Metal1", "Metal2", narrow=narrow)
+            sign = 1 if up else -1
+            kit.via(self.cell, x, y + sign * (cuts - 1) * CUT_PITCH / 2, "Metal1", "Metal2", rows=cuts,
+                    narrow=narrow, space=CUT_SPACE)
+            if cuts > 1:
+                self.doubled[kit.snap(x)] = sign
         elif bottom != "Metal2":
             kit.via(self.cell, x, y, "Metal2", bottom, narrow=narrow)
             if kit.METALS.index(bottom) >= kit.METALS.index("Metal4"):
@@ -130,6 +152,7 @@ class Row:
         self.terminals = [(net, kit.snap(x + dx), y) for net, x, y in self.terminals]
         self.taps = [(net, box.moved(dx, 0)) for net, box in self.taps]
         self.stacks = [kit.snap(x + dx) for x in self.stacks]
+        self.doubled = {kit.snap(x + dx): sign for x, sign in self.doubled.items()}
         self.places = {path: x + dx for path, x in self.places.items()}
         self.width += dx
 
@@ -181,11 +204,13 @@ def mos_row(layout, name, kind, devices, rail=None):
                     kit.rect(row.cell, "Metal1", db.DBox(strip.left, kit.TAP_WIDTH / 2, strip.right, strip.bottom))
                 elif net == rail:
                     kit.rect(row.cell, "Metal1", db.DBox(strip.left, RAIL_Y, strip.right, strip.bottom))
-                    kit.via(row.cell, strip.center().x, RAIL_Y, "Metal1", "Metal2", narrow={"Metal1": "x", "Metal2": "y"})
+                    kit.via(row.cell, strip.center().x, RAIL_Y, "Metal1", "Metal2", rows=3,
+                            narrow={"Metal1": "x", "Metal2": "y"}, space=CUT_SPACE)
                     drops.append(strip.center().x)
 
             # strips of one net with only tapped or railed strips between them share one stub
             y = strips[0].top - min(0.30, strips[0].height() / 2)
+            cuts = 2 if strips[0].height() >= TWO_CUTS else 1
             for net in dict.fromkeys(net for net in nets if net not in quiet):
                 chosen = [index for index, other in enumerate(nets) if other == net]
                 xs = [strips[index].center().x for index in chosen]
@@ -193,11 +218,12 @@ def mos_row(layout, name, kind, devices, rail=None):
                     middle = xs[len(xs) // 2]
                     for x_strip in xs:
                         if x_strip != middle:
-                            kit.via(row.cell, x_strip, y, "Metal1", "Metal2", narrow="x")
+                            kit.via(row.cell, x_strip, y - (cuts - 1) * CUT_PITCH / 2, "Metal1", "Metal2", rows=cuts,
+                                    narrow="x", space=CUT_SPACE)
                     kit.wire(row.cell, "Metal2", [(xs[0], y), (xs[-1], y)])
                     xs = [middle]
                 for x_strip in xs:
-                    row.terminal(net, x_strip, y)
+                    row.terminal(net, x_strip, y, cuts=cuts)
 
             # gate bar out to the right of the last strip; a shorted dummy ties it to that strip
             pad = kit.gate_contact(row.cell, placed, "top")
@@ -206,7 +232,7 @@ def mos_row(layout, name, kind, devices, rail=None):
             if {drain, gate, source} == {bulk_net}:
                 kit.rect(row.cell, "Metal1", db.DBox(strips[-1].left, strips[-1].top, strips[-1].right, pad.bottom))
             else:
-                row.terminal(gate, stub, pad.center().y, narrow={"Metal1": "y", "Metal2": "x"})
+                row.terminal(gate, stub, pad.center().y, narrow={"Metal1": "y", "Metal2": "x"}, cuts=2, up=True)
             actives.append(placed.active)
             x = kit.snap(stub + DEVICE_GAP)
 
@@ -214,11 +240,17 @@ def mos_row(layout, name, kind, devices, rail=None):
     tap = kit.tap_row(row.cell, "p" if kind == "nmos" else "n",
                       db.DBox(span.left - 0.3, 0.0, x - DEVICE_GAP + GATE_BAR_END + 0.1, kit.TAP_WIDTH))
     row.taps.append((bulk_net, tap))
+
     if drops:
         half = RAIL_WIDTH / 2
         box = kit.rect(row.cell, "Metal2", db.DBox(RAIL_LINK_X - RAIL_LINK / 2, RAIL_Y - half,
                                                    max(drops) + 0.4, RAIL_Y + half))
         row.rails.append((rail, box))
+        # a Metal3 rail over it, joined over every drop, halves the rail's resistance
+        kit.rect(row.cell, "Metal3", db.DBox(box.left, box.bottom + RAIL_M3_INSET, box.right, box.top))
+        for x_drop in drops:
+            kit.via(row.cell, x_drop, RAIL_Y + RAIL_M3_INSET / 2, "Metal2", "Metal3", rows=3,
+                    narrow={"Metal2": "y", "Metal3": "y"}, space=CUT_SPACE)
     if kind == "pmos":
         kit.nwell(row.cell, actives, [tap])
     row.height = top + 0.80
@@ -382,6 +414,11 @@ def _track_width(size):
     return kit.MIN_WIDTH["Metal3"] + (size - 1) * TRACK_PITCH
 
 
+def _cuts_across(widths, net):
+    """Cuts of a via across a track: as many as its width holds at the cut pitch that Magic keeps apart."""
+    return max(1, int((_track_width(widths.get(net, 1)) - kit.VIA_SIZE - 2 * kit.VIA_SIDE) / CUT_PITCH) + 1)
+
+
 def _riser_x(net, low, high, bottom, top, obstacles):
     """The x in [low, high] where a Metal4 riser from bottom to top clears every obstacle
     (net, x, bottom, top) by a trunk pitch, or lands exactly on one of its own net.
@@ -414,8 +451,10 @@ def route(top, rows, ports, widths=None, ring=None):
 
     Terminals reach Metal3 tracks of their row's channel by Metal2 stubs, those of a flipped
     row reach the channel below by Metal4 stubs. A net in two channels up to RISER_REACH rows
-    apart joins them by a Metal4 riser at an x inside both channels' spans. Tapped supplies,
-    ports and nets that span farther get a Metal4 trunk beside the rows. The Metal2 rails of
+    apart joins them by a Metal4 riser at an x inside both channels' spans. Tapped supplies get
+    a TopMetal1 trunk left of the rows, a Metal5 strap over each tap row with TopVia1 cuts
+    under the trunk, and the inner supply a TopMetal1 strap over its Metal5 straps. Ports and
+    other nets that span farther get a Metal4 trunk beside the rows. The Metal2 rails of
     one net in several rows are joined by a link left of the rows. widths gives a net the width
     of that many tracks. ring names a tapped net (vss) that gets a closed substrate tie around
     the whole cell, joined to the bottom of its trunk. Returns the size of the cell in um.
@@ -469,15 +508,23 @@ def route(top, rows, ports, widths=None, ring=None):
             for index in (lower, upper):
                 extents.setdefault((index, net), []).extend([low, high])
 
-    # trunks left of the rows for supplies and nets that lie mostly left, right of them for the rest
+    # Metal4 trunks left of the rows for nets that lie mostly left, right of them for the rest;
+    # supplies on TopMetal1 beyond the left ones
     width = max(row.width for row in rows)
     trunks, sides = {}, {"left": 0, "right": 0}
+    supplies = sorted(tapped)
     for net in trunk_nets:
+        if net in tapped:
+            continue
         xs = [x for nets in channels for x in nets.get(net, [])]
-        side = "left" if net in tapped or not xs or sum(xs) / len(xs) < width / 2 else "right"
+        side = "left" if not xs or sum(xs) / len(xs) < width / 2 else "right"
         offset = TRUNK_MARGIN + sides[side] * TRUNK_PITCH
         trunks[net] = kit.snap(-offset if side == "left" else width + offset)
         sides[side] += 1
+    inner = -(TRUNK_MARGIN + max(0, sides["left"] - 1) * TRUNK_PITCH) - SUPPLY_CLEAR - SUPPLY_WIDTH / 2
+    for order, net in enumerate(supplies):
+        trunks[net] = kit.snap(inner - order * (SUPPLY_WIDTH + SUPPLY_SPACE))
+    for net in trunk_nets:
         for index in spread.get(net, ()):
             extents.setdefault((index, net), []).append(trunks[net])
     for net, where in spread.items():
@@ -528,16 +575,19 @@ def route(top, rows, ports, widths=None, ring=None):
             if not row.flipped or net not in tracks:
                 continue
             y_placed = row.y + row.height - y_terminal
-            kit.via(top, x, y_placed, "Metal2", "Metal4", narrow=stack)
+            sign = row.doubled.get(x, 0)
+            kit.via(top, x, y_placed - sign * CUT_PITCH / 2, "Metal2", "Metal4", rows=2 if sign else 1, narrow=stack,
+                    space=CUT_SPACE)
             kit.wire(top, "Metal4", [(x, y_placed), (x, level_of[net])])
-            kit.via(top, x, level_of[net], "Metal3", "Metal4", narrow=narrow)
+            kit.via(top, x, level_of[net], "Metal3", "Metal4", rows=_cuts_across(widths, net), narrow=narrow,
+                    space=CUT_SPACE)
     for row, (tracks, _, _), level_of in zip(rows, assignments, levels):
         for net, x, y_terminal in row.terminals:
             if row.flipped or net not in tracks:
                 continue
             level = level_of[net]
             kit.wire(top, "Metal2", [(x, row.y + y_terminal), (x, level)])
-            kit.via(top, x, level, "Metal2", "Metal3", rows=max(1, widths.get(net, 1) - 1), narrow=narrow)
+            kit.via(top, x, level, "Metal2", "Metal3", rows=_cuts_across(widths, net), narrow=narrow, space=CUT_SPACE)
 
     # risers, longest first, clear of via stacks, Metal4 stubs and each other
     landed = {}
@@ -545,7 +595,7 @@ def route(top, rows, ports, widths=None, ring=None):
     for index, row in enumerate(rows):
         if row.flipped:
             obstacles += [(net, x, levels[index - 1][net] - RISER_CLEAR,
-                           row.y + row.height - y_terminal + RISER_CLEAR)
+                           row.y + row.height - y_terminal + CUT_PITCH + RISER_CLEAR)
                           for net, x, y_terminal in row.terminals if net in levels[index - 1]]
     for lower, upper, low, high, net in sorted(risers, key=lambda riser: (riser[0] - riser[1], riser[0], riser[4])):
         bottom, top_level = levels[lower][net], levels[upper][net]
@@ -554,8 +604,24 @@ def route(top, rows, ports, widths=None, ring=None):
         for index in (lower, upper):
             landed.setdefault((index, net), []).append(x)
         for level in (bottom, top_level):
-            kit.via(top, x, level, "Metal3", "Metal4", narrow=narrow)
+            kit.via(top, x, level, "Metal3", "Metal4", rows=_cuts_across(widths, net), narrow=narrow, space=CUT_SPACE)
         kit.wire(top, "Metal4", [(x, bottom), (x, top_level)])
+
+    # two-cut stacks from each tap up to its strap, every STRAP_PITCH where no Metal4 passes
+    half = (kit.VIA_SIZE + CUT_SPACE) / 2
+    for row in rows:
+        for net, box in row.taps:
+            centre = kit.snap(row.y + (row.height - box.center().y if row.flipped else box.center().y))
+            near = [x for _, x, lower, upper in obstacles
+                    if lower < centre + RISER_CLEAR and centre - RISER_CLEAR < upper]
+            x_stack = kit.snap(box.left + STRAP_START)
+            while x_stack + half + 0.4 <= box.right:
+                for step in range(int(STRAP_PITCH / 2 / kit.GRID)):
+                    x = kit.snap(x_stack + step * kit.GRID)
+                    if all(abs(x - spot) >= half + TRUNK_PITCH for spot in near) and x + half + 0.4 <= box.right:
+                        kit.via(top, x, centre, "Metal1", "Metal5", columns=2, narrow=TAP_STACK, space=CUT_SPACE)
+                        break
+                x_stack = kit.snap(x_stack + STRAP_PITCH)
 
     # tracks from end to end of what they join, which may be shorter than the span they hold
     for index, (tracks, _, _) in enumerate(assignments):
@@ -564,18 +630,46 @@ def route(top, rows, ports, widths=None, ring=None):
             level = levels[index][net]
             track_width = _track_width(widths.get(net, 1))
             kit.wire(top, "Metal3", [(min(xs), level), (max(xs), level)], track_width)
-            if net in trunks:
-                kit.via(top, trunks[net], level, "Metal3", "Metal4", narrow=narrow)
+            if net in supplies:
+                kit.via(top, trunks[net], level, "Metal3", "Metal5", narrow={"Metal3": "y", "Metal4": "x",
+                                                                               "Metal5": "x"})
+                top_via(top, trunks[net], level)
+                reach.setdefault(net, []).append(level)
+            elif net in trunks:
+                kit.via(top, trunks[net], level, "Metal3", "Metal4", rows=_cuts_across(widths, net), narrow=narrow,
+                        space=CUT_SPACE)
                 reach.setdefault(net, []).append(level)
 
-    # tap rows out to their supply trunk
+    # Metal5 strap over each tap row, out to its supply trunk. The inner supply's straps, which
+    # cross no other trunk, get a TopMetal1 strap over them where the TopMetal1 space allows,
+    # joined along their length, so that the far end of a long row is not fed through Metal5 alone.
+    inner_net = supplies[0]
+    layer_tm1 = kit.layer(top.layout(), "TopMetal1")
+    others = db.Region(top.begin_shapes_rec(layer_tm1))
     for row in rows:
         for net, box in row.taps:
-            level = kit.snap(row.y + (row.height - box.center().y if row.flipped else box.center().y))
-            kit.wire(top, "Metal1", [(trunks[net], level), (box.left + 0.2, level)], box.height())
-            kit.via(top, trunks[net], level, "Metal1", "Metal4",
-                    narrow={"Metal1": "y", "Metal2": "x", "Metal3": "x", "Metal4": "x"})
-            reach.setdefault(net, []).append(level)
+            strap = min(STRAP_WIDTH, row.height / 2)
+            bottom = row.y + row.height - strap if row.flipped else row.y
+            left = trunks[net] - SUPPLY_WIDTH / 2
+            kit.rect(top, "Metal5", db.DBox(left, bottom, box.right, bottom + strap))
+            room = db.DBox(left + TOPVIA_TM1, bottom + TOPVIA_M5, left + SUPPLY_WIDTH - TOPVIA_TM1,
+                           bottom + strap - TOPVIA_M5)
+            kit._cuts(top, "TopVia1", room, TOPVIA_SIZE, TOPVIA_SIZE)
+            reach.setdefault(net, []).append(kit.snap(bottom + strap / 2))
+            if net != inner_net:
+                continue
+            lower, upper = (bottom + strap - TM1_STRAP, bottom + strap) if row.flipped else (bottom, bottom + TM1_STRAP)
+            band = db.DBox(left, lower, box.right, upper)
+            clear = band.enlarged(kit.MIN_SPACE["TopMetal1"], kit.MIN_SPACE["TopMetal1"])
+            if not (others & db.Region(clear.to_itype(top.layout().dbu))).is_empty():
+                print(f"note: no TopMetal1 strap over {row.cell.name}, for the TopMetal1 space")
+                continue
+            kit.rect(top, "TopMetal1", band)
+            cuts = db.DBox(left + SUPPLY_WIDTH + TOPVIA_TM1, bottom + TOPVIA_M5, box.right - TOPVIA_TM1,
+                           bottom + strap - TOPVIA_M5)
+            cuts = cuts & db.DBox(cuts.left, lower + TOPVIA_TM1, cuts.right, upper - TOPVIA_TM1)
+            if not cuts.empty() and cuts.height() >= TOPVIA_SIZE:
+                kit._cuts(top, "TopVia1", cuts, TOPVIA_SIZE, TOPVIA_SIZE)
 
     # rails of one net joined left of the rows
     rails = {}
@@ -588,30 +682,41 @@ def route(top, rows, ports, widths=None, ring=None):
     for net, levels_of_net in rails.items():
         if len(levels_of_net) > 1:
             kit.wire(top, "Metal2", [(RAIL_LINK_X, min(levels_of_net)), (RAIL_LINK_X, max(levels_of_net))], RAIL_LINK)
+            # and on Metal4 beside it, which no track crosses
+            kit.wire(top, "Metal4", [(RAIL_LINK_X, min(levels_of_net)), (RAIL_LINK_X, max(levels_of_net))], RAIL_LINK)
+            for level in levels_of_net:
+                kit.via(top, RAIL_LINK_X, level, "Metal2", "Metal4", columns=3, rows=3, space=CUT_SPACE)
 
-    # trunks, ports at their top ends
+    # guard ring, its bottom side up to the supply trunk
     height = y
-    for net, x in trunks.items():
-        levels_of_net = reach.get(net, [])
-        if net in ports:
-            levels_of_net = levels_of_net + [height + PIN_LENGTH]
-        if len(levels_of_net) < 2:
-            continue
-        kit.wire(top, "Metal4", [(x, min(levels_of_net)), (x, max(levels_of_net))])
-        if net in ports:
-            half = kit.MIN_WIDTH["Metal4"] / 2
-            kit.pin(top, "Metal4", db.DBox(x - half, height, x + half, height + PIN_LENGTH), net)
-
-    # guard ring, its bottom side on the trunk
     if ring:
-        if ring not in trunks or not reach.get(ring):
-            raise ValueError(f"guard ring net {ring} has no trunk")
+        if ring not in supplies or not reach.get(ring):
+            raise ValueError(f"guard ring net {ring} has no supply trunk")
         inner = top.dbbox().enlarged(RING_MARGIN, RING_MARGIN)
         kit.ptap_ring(top, inner)
         level = kit.snap(inner.bottom - kit.TAP_WIDTH / 2)
-        kit.via(top, trunks[ring], level, "Metal1", "Metal4",
-                narrow={"Metal1": "y", "Metal2": "x", "Metal3": "x", "Metal4": "x"})
-        kit.wire(top, "Metal4", [(trunks[ring], level), (trunks[ring], min(reach[ring]))])
+        kit.via(top, trunks[ring], level, "Metal1", "Metal5", columns=4, narrow=TAP_STACK, space=CUT_SPACE)
+        for offset in (-0.5, 0.5):
+            top_via(top, kit.snap(trunks[ring] + offset * (TOPVIA_SIZE + TOPVIA_TM1) * 2), level)
+        reach[ring].append(level)
+
+    # trunks, ports at their top ends
+    for net, x in trunks.items():
+        levels_of_net = reach.get(net, [])
+        metal, half, length = "Metal4", kit.MIN_WIDTH["Metal4"] / 2, PIN_LENGTH
+        if net in supplies:
+            metal, half, length = "TopMetal1", SUPPLY_WIDTH / 2, SUPPLY_PIN
+        if net in ports:
+            levels_of_net = levels_of_net + [height + length]
+        if len(levels_of_net) < 2:
+            continue
+        if net in supplies:
+            end = STRAP_WIDTH / 2 + TOPVIA_TM1
+            kit.rect(top, metal, db.DBox(x - half, min(levels_of_net) - end, x + half, max(levels_of_net) + end))
+        else:
+            kit.wire(top, metal, [(x, min(levels_of_net)), (x, max(levels_of_net))])
+        if net in ports:
+            kit.pin(top, metal, db.DBox(x - half, height, x + half, height + length), net)
     return top.dbbox()
 
 
