@@ -76,6 +76,10 @@ The table below gives the measured cost of each item that runs in CI at this ste
      - 1.7
      - 4 (30 samples) and part of the 8 above
      - not measured again; the deck and the cell's device count are unchanged
+   * - Whole ``.ci/run`` on a clean clone, every cell with "rc", the supply network and the resized filter
+     - 24.6
+     - 120
+     - clean clone of commit 8ba478b, all 8 cores, empty ``HOME``, under ``time``: 6 min 58 s wall, 24 min 20 s user, 18 s system, 212 tests passed, SIGNOFF OPEN; the spec check took 273 s of wall time there
    * - Whole ``signoff run``, every cell with "rc", the supply network and the resized filter
      - 25.6
      - 112 (all benches and checks)
