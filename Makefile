@@ -13,7 +13,7 @@ CELLS    := vco cp lpf
 NETLISTS := $(CELLS:%=netlist/%.spice)
 LAYOUTS  := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: run test venv netlists layouts views layout-checks signoff clean
+.PHONY: run test venv netlists layouts views layout-checks signoff crossings clean
 
 # ------------------------------------------------------------------------------
 # Main targets
@@ -29,6 +29,13 @@ test: venv
 
 signoff: netlists layouts
 	signoff run signoff/pll.toml
+
+# Outside CI: the shortest bench of every laid-out cell at the crossings of the range, on the
+# extracted cells, from a scratch configuration under build/ (kaitune/crossings.py). The
+# table is build/signoff/crossings/spec/table.md; a miss ends the run with SIGNOFF FAIL.
+crossings: netlists layouts | venv
+	$(PY) -m kaitune.crossings build/crossings
+	signoff run build/crossings/pll.toml --only spec -v
 
 # ------------------------------------------------------------------------------
 # Virtual environment
