@@ -2,7 +2,8 @@
 * The output starts from .ic with the bias at its operating point and settles for 500 ns.
 * The run ends 19 ns after the pulse, by when the output has settled.
 * One pulse follows: up alone for 1 ns, dn alone for 1 ns, or both for the PFD's reset
-* overlap of 300 ps; a run with no pulse gives the drift that the post step subtracts.
+* overlap of 300 ps; a run with no pulse gives the drift that the post step subtracts. At 0.6 V
+* a lone 300 ps up pulse and a lone 300 ps dn pulse follow.
 * Widths are taken at half height, so the flat top is the width less one 50 ps edge.
 .param upon=0 dnon=0 width=1n vstart=0.6 edge=50p cload=30p
 vdd vdd 0 {vdd}
@@ -52,6 +53,26 @@ foreach held 300 600 900
     tran 1n 520n
     wrdata cp_charge_{$held}_{$name}.txt v(cp_out)
   end
+end
+
+* a lone 300 ps up pulse and a lone 300 ps dn pulse at 0.6 V: a driver chain too slow for the
+* reset overlap swallows them, which the net charge of the overlap alone cannot tell
+alterparam vstart = 0.6
+alterparam width = 300p
+foreach kind 1 2
+  let upon = ($kind eq 1)
+  let dnon = ($kind eq 2)
+  alterparam upon = $&upon
+  alterparam dnon = $&dnon
+  if $kind eq 1
+    set name = up
+  end
+  if $kind eq 2
+    set name = dn
+  end
+  reset
+  tran 1n 520n
+  wrdata cp_charge_600_short_{$name}.txt v(cp_out)
 end
 .endc
 .end

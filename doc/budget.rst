@@ -80,6 +80,14 @@ The table below gives the measured cost of each item that runs in CI at this ste
      - 24.6
      - 120
      - clean clone of commit 8ba478b, all 8 cores, empty ``HOME``, under ``time``: 6 min 58 s wall, 24 min 20 s user, 18 s system, 212 tests passed, SIGNOFF OPEN; the spec check took 273 s of wall time there
+   * - ``cp_charge``, 4 corners, extracted ``cp`` with "rc"
+     - 8.7 to 10.5
+     - part of the 8 for ``tune``, ``cp``, ``droop`` and ``divider``
+     - ``signoff sim signoff/pll.toml cp_charge --corner C --out build/DIR`` under ``/usr/bin/time``, four at a time, at the commit that sized the drivers: 115.0, 135.6, 142.0 and 139.8 core-seconds at tt, slow_hot, fast_cold and fast_hot, with twelve transients of 520 ns; the two lone 300 ps pulses added after it make fourteen, about 17 % more by count, not timed alone
+   * - ``make crossings``, outside CI
+     - 63.4
+     - none (not in CI)
+     - ``make crossings`` under ``/usr/bin/time`` at the commit that added the ``cp_charge`` bench, 8 cores: 9 min 7 s wall, 3,805 s user, 11 corners of ``tune``, ``cp``, ``cp_charge`` and the three ``lpf`` benches
    * - Whole ``signoff run``, every cell with "rc", the supply network and the resized filter
      - 25.6
      - 112 (all benches and checks)

@@ -5,7 +5,7 @@ kaitune design review
 1. Findings on the plan
 =======================
 
-The plan was reviewed before design work began, and ten findings (R1 to R10) changed it. A review of the first built cells added R11 to R13. The table below names each finding with its failing case, its severity, the fix taken into the plan and the test or run that covers it. Where the covering part is not built yet, the release step of the plan that adds it is named, and the part stands in ``signoff/pending``.
+The plan was reviewed before design work began, and ten findings (R1 to R10) changed it. A review of the first built cells added R11 to R13 and R15, and the work on R12 added R14. The table below names each finding with its failing case, its severity, the fix taken into the plan and the test or run that covers it. Where the covering part is not built yet, the release step of the plan that adds it is named, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -74,13 +74,23 @@ The plan was reviewed before design work began, and ten findings (R1 to R10) cha
    * - R12
      - The extracted charge pump delivers up to 10.3 % charge mismatch per 1 ns pulse at slow_hot while the DC row reads 0.1 to 0.4 %.
      - high
-     - A ``cp_charge`` bench with a row of the project's own at 5 %, and a mend of the layout's parasitics.
-     - ``cp_charge`` at four corners (not built yet, open in ``signoff/pending``).
+     - A ``cp_charge`` bench with a row of the project's own at 5 %, and a mend of the layout's parasitics. The cause was the wire capacitance on the driver chains' nets, not wire resistance (``doc/datasheet.rst`` section 2.2): every driver is now three times as wide, and the two final stages of the down side are skewed so that the nmos output switch turns on as early and off as late as the pmos one.
+     - Row ``cp_charge_mismatch`` on the ``cp_charge`` bench at four corners (built). On the cell extracted with wire resistance the worst of 0.3, 0.6 and 0.9 V fell from 6.08 % to 2.62 % at tt and from 10.66 % to 3.66 % at slow_hot, and the overlap's net charge lies within -1.75 % to +1.71 % (``signoff sim ... cp_charge`` at the commit that sized the drivers).
+   * - R14
+     - A lone 300 ps pulse, the length of the PFD's reset overlap, delivered 0.8 fC up and 0.4 fC down at slow_hot, and 0.08 fC and 0.02 fC at ss with -40 C, on the extracted charge pump, against about 14 fC on the schematic: the driver chains swallowed it, a dead zone for the loop. Found while mending R12, by charge against pulse width on the extracted netlist. The overlap's net charge cannot show it, since both pulses vanish alike.
+     - high
+     - The same driver sizing as R12.
+     - Row ``cp_short_pulse`` (built): the lesser charge of a lone 300 ps up or dn pulse at 0.6 V must keep 80 % of 0.3 times the 1 ns charge, at four corners and in the crossings run. After the mend a scratch run of the same deck gave 14.6 fC up and 13.7 fC down at slow_hot and 15.6 fC and 14.7 fC at ss with -40 C.
+   * - R15
+     - Samples 31 to 300 of ``cp`` at tt, seeds that CI never runs, reach 2.09 % DC mismatch (sample 201); none exceeds 5 %.
+     - low
+     - None: the row holds with more than twice the margin of the worst sample.
+     - The review's run of ``signoff sim signoff/pll.toml cp --corner tt --samples 300`` on a clean clone of d9ddbd2, before the supply network and R12's mend; it was not repeated since. The slow_hot sample over 5 % stands in ``signoff/pending`` (``kaitune:cp:mismatch_slow_hot``).
    * - R13
      - At the crossings of transistor and passive corners, Icp reaches 34.8 to 66.8 uA, outside the +/-25 % for which the loop was sized.
      - high
      - The loop is sized and scored over the measured range.
-     - ``kaitune size`` (built): sized at the centre of the loop-gain range, the least phase margin at the crossings' Icp is 54.39 degrees, against 49.5 degrees at the plan's values. The crossings run of the whole loop (step 13, not built yet).
+     - ``make crossings`` (built, outside CI) measured Icp from 34.45 to 66.48 uA on the charge pump extracted with wire resistance (``doc/datasheet.rst`` section 4), and ``kaitune size`` (built) scores that range: sized at the centre of the loop-gain range with a nominal 66.5 degrees, the least phase margin at the crossings' Icp is 54.51 degrees, against 49.5 degrees at the plan's values (``doc/loop_model.rst`` section 2, which gives the reason for widening the range rather than changing the bias). The crossings run of the whole loop waits for the pll (step 13).
 
 2. Cases from the second review
 ===============================
@@ -320,7 +330,7 @@ The precharge section of ``doc/plan_changes.rst`` was changed in plan step 3: th
      - A filter left above the mid rail (after a one-period resetb pulse, a runaway or a lost reference) is pulled down by nmos switches whose source sits on the mid rail. At ss, -40 C and 1.08 V the count ended 69 mV off from 0.75 V and 362 mV off from 1.08 V.
      - medium
      - An input ``dis`` pulls the mid rail to vss for the first 8 reference periods of precharge, so the switches discharge the filter with full gate drive, and the switches were widened from 40 um to 70 um by ``kaitune size``. The count stays at 64 periods.
-     - ``lpf_down`` from the filter at vdd (row ``lpf_precharge_down`` at four corners, built), and the crossings run of ``lpf_pre`` and ``lpf_down``: 339 ns at ss, -40 C, against 426 ns, and 323 ns with the resized filter and its 120 um switches.
+     - ``lpf_down`` from the filter at vdd (row ``lpf_precharge_down`` at four corners, built), and the crossings run of ``lpf_pre`` and ``lpf_down``: 339 ns at ss, -40 C, against 426 ns, 323 ns with the filter resized for 120 um switches, and 324.5 ns with its present 130 um switches (``make crossings``).
    * - V2
      - The section called slow_hot the slowest corner of precharge, but ss at -40 C is slower.
      - low
@@ -330,7 +340,7 @@ The precharge section of ``doc/plan_changes.rst`` was changed in plan step 3: th
      - The section does not give the switches' length. At 0.25 um the pair would leak 2.9 nA at fast_hot, over the 2 nA share.
      - low
      - The record holds 0.13 um, the length at which the kit's lv nmos leaks least.
-     - ``lpf`` bench, row ``lpf_leak``: 0.80 nA at fast_hot with 70 um switches, 1.38 nA with the 120 um switches that the resized filter needs.
+     - ``lpf`` bench, row ``lpf_leak``: 0.80 nA at fast_hot with 70 um switches, 1.38 nA with 120 um switches, and 1.49 nA with the 130 um switches that the filter resized for the crossings' Icp needs.
    * - V4
      - "The pull-ups draw no current" is not literally true: with ``pre`` low the cell draws 0.21 uA at fast_hot, mostly gate tunnelling from the middle nodes.
      - low

@@ -38,9 +38,11 @@ At the plan's point (4 MHz, 60 degrees, 50 uA, 0.8 GHz/V, N = 8) this gives b = 
 
    K_{design} = \sqrt{K_{min} K_{max}} \cdot \sqrt{(1 - s)(1 + s)} = 0.685 \ \text{GHz/V}
 
-with s the Icp spread, and raises the nominal phase margin in steps of 0.5 degrees until the worst corner keeps the floor. Each step is scored at the four corners with the kit's wcs and bcs passives (R and C of rppd and cap_cmim scaled by the sheet resistance and area capacitance of the corner's section of the kit's corner libraries), over the KVCO range and Icp spread, and at the Icp of the crossings (34.8 uA and 66.8 uA, finding R13). The search stopped at 66.0 degrees, because the least KVCO of the bands with wire resistance, 0.397 GHz/V at slow_hot, meets the crossings' 34.8 uA with the passives of fast_cold.
+with s the Icp spread, and raises the nominal phase margin in steps of 0.5 degrees until the worst corner keeps the floor. Each step is scored at the four corners with the kit's wcs and bcs passives (R and C of rppd and cap_cmim scaled by the sheet resistance and area capacitance of the corner's section of the kit's corner libraries), over the KVCO range and Icp spread, and at the Icp of the crossings (34.45 uA and 66.48 uA, finding R13, from ``make crossings`` on the charge pump extracted with wire resistance). The search stopped at 66.5 degrees, because the least KVCO of the bands with wire resistance, 0.397 GHz/V at slow_hot, meets the crossings' 34.45 uA with the passives of fast_cold. With the review's 34.8 uA it had stopped at 66.0 degrees.
 
-The values below were printed by ``kaitune size`` at the commit that added the VCO's supply network and renewed the measured figures. The same command writes ``kaitune/records/lpf.toml``, which the ``lpf`` generator and layout read.
+Icp leaves +/-25 % of 50 uA at the crossings because the bias is a Vgs-over-R reference: ss transistors raise Vgs while bcs passives lower R, and ff transistors with wcs passives do the opposite, where the specification's corners pair the shifts so that they cancel. Two answers were open: a bias that tracks the resistor's corner, which would be a new reference block with its own start-up and layout, or a loop sized and scored over the measured range. The second was taken, because the loop keeps the 54 degree floor at the crossings' Icp with a nominal margin raised by 6.5 degrees over the plan's 60, and the bias holds Icp within 48.3 to 51.9 uA at the four corners of the specification. The cost is a bandwidth that moves with Icp: the unity gain at the crossings is not a row, and the lock time at the crossings has not been modelled.
+
+The values below were printed by ``kaitune size`` at the commit that added the ``cp_charge`` bench and took the crossings' Icp from ``make crossings``. The same command writes ``kaitune/records/lpf.toml``, which the ``lpf`` generator and layout read.
 
 .. list-table::
    :header-rows: 1
@@ -49,22 +51,22 @@ The values below were printed by ``kaitune size`` at the commit that added the V
      - Sized
      - Plan's starting point
    * - R
-     - 6.151 kOhm
+     - 6.139 kOhm
      - 5.4 kOhm
    * - C1
-     - 30.43 pF
+     - 31.16 pF
      - 27.4 pF
    * - C2
-     - 1.440 pF
+     - 1.409 pF
      - 2.1 pF
    * - Nominal phase margin
-     - 66.0 deg
+     - 66.5 deg
      - 60 deg
    * - Unity gain at the design point
      - 4.000 MHz
      - 4 MHz
    * - MIM area, C1 plus C2
-     - 21,110 um2 drawn
+     - 21,580 um2 drawn
      - about 19,500 um2
 
 The worst case of each figure over the corners is listed next. The rows of measured corners and bands use the band frequencies of the extracted VCO and Icp at 0.6 V of the extracted charge pump (``kaitune/records/measured.toml``, copied from the ``tune`` and ``cp`` runs on the cells extracted with wire resistance that section 1.2 and 2.2 of the datasheet name), with the passives of the same corner.
@@ -78,9 +80,9 @@ The worst case of each figure over the corners is listed next. The rows of measu
      - Greatest
      - At
    * - Phase margin, measured corners and bands
-     - 65.22 deg
+     - 65.73 deg
      - slow_hot, band 7
-     - 66.00 deg
+     - 66.50 deg
      - tt, band 5
    * - Unity gain, measured corners and bands
      - 2.52 MHz
@@ -98,13 +100,13 @@ The worst case of each figure over the corners is listed next. The rows of measu
      - 51.85 uA
      - fast_hot
    * - Phase margin over KVCO 0.5 to 1.0 GHz/V and Icp +/-25 %
-     - 58.92 deg
+     - 59.46 deg
      - fast_cold passives, 0.5 GHz/V, 37.5 uA
      -
      -
    * - Phase margin at the crossings' Icp
-     - 54.14 deg
-     - fast_cold passives, 34.8 uA, 0.397 GHz/V
+     - 54.51 deg
+     - fast_cold passives, 34.45 uA, 0.397 GHz/V
      -
      -
 
@@ -115,7 +117,7 @@ At the plan's values the same scoring gave 59.3 degrees at least on the measured
 
 ``acquire.run`` steps the loop from the end of precharge, reference period by reference period, with 16 sub-steps a period and every PFD and divider edge placed inside its sub-step. The filter is integrated exactly for a constant current over each piece: the total charge C1 v1 + C2 vctrl grows with the current, and the voltage across R relaxes with the time constant tau_p towards I tau_p / C2. The VCO phase is integrated with Simpson's rule from the instantaneous vctrl, and the divider edge is found by Newton steps on that integral. The PFD is tri-state with a reset delay of 150 ps, up and dn currents are callables of vctrl that fall to zero within 0.1 V of the rails, and the VCO is a callable of vctrl. The lock detector counts consecutive periods whose phase error lies within a window of 50 ps. The window is provisional until the PFD is designed. A run stops at lock, at a count of periods, or when vctrl leaves 0.15 V to 1.05 V.
 
-For the lock time, ``kaitune size`` starts every corner from both filter nodes at vdd/2, the precharge's mid rail, with the band that calibration would pick (1.2 GHz nearest vctrl = 0.6 V on the measured bands), that band's secant KVCO, and Iup and Idn of the extracted charge pump at 0.3 V, 0.6 V and 0.9 V. The divider is started in step with the reference and half a period late, and the longer time is kept. The time counts from the end of the supply ramp: the precharge count of 64 reference periods (427 ns), then acquisition and the detector's 64 periods. The bias settles within the count, so no further time is added. The table gives the figures printed by ``kaitune size`` at the commit that added the VCO's supply network.
+For the lock time, ``kaitune size`` starts every corner from both filter nodes at vdd/2, the precharge's mid rail, with the band that calibration would pick (1.2 GHz nearest vctrl = 0.6 V on the measured bands), that band's secant KVCO, and Iup and Idn of the extracted charge pump at 0.3 V, 0.6 V and 0.9 V. The divider is started in step with the reference and half a period late, and the longer time is kept. The time counts from the end of the supply ramp: the precharge count of 64 reference periods (427 ns), then acquisition and the detector's 64 periods. The bias settles within the count, so no further time is added. The table gives the figures printed by ``kaitune size`` at the commit that added the ``cp_charge`` bench.
 
 .. list-table::
    :header-rows: 1
@@ -127,19 +129,19 @@ For the lock time, ``kaitune size`` starts every corner from both filter nodes a
    * - tt
      - 2
      - 0.643
-     - 1.447 us
+     - 1.460 us
    * - slow_hot
      - 5
      - 0.468
-     - 1.560 us
+     - 1.573 us
    * - fast_cold
      - 1
      - 0.868
-     - 1.400 us
+     - 1.413 us
    * - fast_hot
      - 1
      - 0.790
-     - 1.427 us
+     - 1.447 us
 
 Every corner stays within the plan's budget of 1.86 us and the row's 3.0 us. The model's lock time has not yet been compared with a transistor-level lock run, because the ``pll`` top does not exist yet.
 

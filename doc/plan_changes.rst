@@ -90,7 +90,7 @@ The mid-rail source is an rppd divider of about 2 kOhm per side between a pmos h
 
 A filter left above the mid rail, after a short resetb pulse, a runaway or a lost reference, cannot be pulled down within the count by nmos switches whose source sits on the mid rail at ss and -40 C. The controller therefore holds the input ``dis`` high for the first 8 reference periods of precharge, which pulls the mid rail to vss, so the switches first discharge the filter with full gate drive. The switch gates are driven through two small inverters, whose edges take about 2 ns. A rising edge still kicks the middle nodes above vdd, to 1.94 V at fast_hot for a fraction of a nanosecond, through the switches' gate overlap.
 
-The precharge count is set from the ``lpf_pre`` and ``lpf_down`` transients of the drawn switches, from a 10 ns supply ramp and from a filter at vdd, and is 64 reference periods (427 ns). The switches are sized by ``kaitune size`` so that the estimate from the device tables takes half the count at slow_hot, 120 um for the present C1 of 30.4 pF. The extracted cell settles within 5 mV in at most 289 ns at the four corners and in 323 ns at ss, -40 C, 1.08 V, the slowest crossing (``doc/datasheet.rst`` section 3.2). A thick-oxide T-switch of 200 um took 2.9 us at slow_hot, in one schematic run made while the switch was chosen.
+The precharge count is set from the ``lpf_pre`` and ``lpf_down`` transients of the drawn switches, from a 10 ns supply ramp and from a filter at vdd, and is 64 reference periods (427 ns). The switches are sized by ``kaitune size`` so that the estimate from the device tables takes half the count at slow_hot, 130 um for the present C1 of 31.2 pF. The extracted cell settles within 5 mV in 324.5 ns at ss, -40 C, 1.08 V, the slowest crossing (``doc/datasheet.rst`` sections 3.2 and 4). A thick-oxide T-switch of 200 um took 2.9 us at slow_hot, in one schematic run made while the switch was chosen.
 
 The lock budget becomes 0.2 us for supply and bias, at most 0.43 us of precharge after release, at most 0.8 us of acquisition and 0.43 us for the lock detector, 1.86 us against the 3 us row.
 

@@ -14,6 +14,11 @@ from pathlib import Path
 HELD = (300, 600, 900)
 KINDS = ("base", "up", "dn", "both")
 
+# A lone pulse as long as the reset overlap, at 0.6 V, against the 1 ns charge scaled to its
+# width: a driver chain that swallows it gives the loop a dead zone.
+SHORT_HELD = 600
+SHORT_WIDTH = 0.3
+
 # The pulses start at 500 ns; the window opens 1 ns before them and ends with the run, 20 ns on.
 WINDOW = (499e-9, 520e-9)
 
@@ -87,6 +92,14 @@ def mismatch_pct(up, dn):
     return 100.0 * abs(up - dn) / (0.5 * (up + dn))
 
 
+def short_pct(short_up, short_dn, up, dn, width=SHORT_WIDTH):
+    """The lesser lone short-pulse charge over width times the mean 1 ns charge, in percent."""
+    mean = 0.5 * (up + dn)
+    if mean <= 0:
+        raise ValueError(f"mean 1 ns charge {mean:.4g} C is not positive")
+    return 100.0 * min(short_up, short_dn) / (width * mean)
+
+
 def read_cload(folder):
     """The load in farads, which the bench writes in pF beside its waveforms."""
     path = Path(folder) / "cp_charge_cload.txt"
@@ -122,6 +135,14 @@ def figures(folder):
             worst_net = net
     result["mismatch_pct"] = worst_mismatch
     result["net_pct"] = worst_net
+
+    base = step(read_wave(folder / f"cp_charge_{SHORT_HELD}_base.txt"))
+    short_up = cload * (step(read_wave(folder / f"cp_charge_{SHORT_HELD}_short_up.txt")) - base)
+    short_dn = -cload * (step(read_wave(folder / f"cp_charge_{SHORT_HELD}_short_dn.txt")) - base)
+    result["qup_short_fc"] = short_up * 1e15
+    result["qdn_short_fc"] = short_dn * 1e15
+    result["short_pct"] = short_pct(short_up, short_dn, result[f"qup_{SHORT_HELD}mv_fc"] * 1e-15,
+                                    result[f"qdn_{SHORT_HELD}mv_fc"] * 1e-15)
     return result
 
 

@@ -23,8 +23,9 @@ def wave(path, before, after, drift=0.0):
     path.write_text("\n".join(rows) + "\n")
 
 
-def folder(tmp_path, charges, drift=0.0, held=600):
-    """Waveforms of every starting voltage; charges {held: (up, dn, both)} in fC, the rest 50/50/0."""
+def folder(tmp_path, charges, drift=0.0, short=(15.0, 15.0)):
+    """Waveforms of every starting voltage; charges {held: (up, dn, both)} in fC, the rest 50/50/0,
+    and the lone 300 ps pulses at 0.6 V."""
     tmp_path.mkdir(parents=True, exist_ok=True)
     (tmp_path / "cp_charge_cload.txt").write_text(" 1.20000000e+00  3.00000000e+01 \n")
     for volts in cp_charge.HELD:
@@ -34,6 +35,8 @@ def folder(tmp_path, charges, drift=0.0, held=600):
         wave(tmp_path / f"cp_charge_{volts}_up.txt", start, start + up * 1e-15 / CLOAD, drift)
         wave(tmp_path / f"cp_charge_{volts}_dn.txt", start, start - dn * 1e-15 / CLOAD, drift)
         wave(tmp_path / f"cp_charge_{volts}_both.txt", start, start + both * 1e-15 / CLOAD, drift)
+    wave(tmp_path / "cp_charge_600_short_up.txt", 0.6, 0.6 + short[0] * 1e-15 / CLOAD, drift)
+    wave(tmp_path / "cp_charge_600_short_dn.txt", 0.6, 0.6 - short[1] * 1e-15 / CLOAD, drift)
     return tmp_path
 
 
@@ -99,6 +102,38 @@ def test_worst_voltage_in_both_orders(tmp_path):
 def test_largest_net_charge_keeps_its_sign(tmp_path):
     result = cp_charge.figures(folder(tmp_path, {300: (50.0, 50.0, 1.0), 600: (50.0, 50.0, -3.0)}))
     assert result["net_pct"] == pytest.approx(-6.0, rel=1e-6)
+
+
+# ------------------------------------------------------------------------------
+# Lone short pulses
+# ------------------------------------------------------------------------------
+
+def test_short_pulse_share(tmp_path):
+    # 12 fC against 0.3 x 50 fC is 80 %; the lesser of the two counts, in either order
+    first = cp_charge.figures(folder(tmp_path / "a", {}, short=(12.0, 15.0)))
+    second = cp_charge.figures(folder(tmp_path / "b", {}, short=(15.0, 12.0)))
+    assert first["short_pct"] == pytest.approx(80.0, rel=1e-6)
+    assert second["short_pct"] == pytest.approx(80.0, rel=1e-6)
+    assert first["qup_short_fc"] == pytest.approx(12.0, rel=1e-6)
+
+
+def test_short_pulse_just_past_the_limit(tmp_path):
+    # 11.9 fC against 15 fC is 79.33 %, below the 80 % of row cp_short_pulse
+    result = cp_charge.figures(folder(tmp_path, {}, short=(15.0, 11.9)))
+    assert result["short_pct"] == pytest.approx(79.333, abs=1e-3)
+
+
+def test_swallowed_short_pulse(tmp_path):
+    # 0.1 fC left of a lone 300 ps up pulse, as the former drivers gave at ss and -40 C
+    result = cp_charge.figures(folder(tmp_path, {}, short=(0.1, 15.0)))
+    assert result["short_pct"] < 1
+
+
+def test_missing_short_pulse_fails(tmp_path):
+    path = folder(tmp_path, {})
+    (path / "cp_charge_600_short_dn.txt").unlink()
+    with pytest.raises(ValueError, match="no waveform file"):
+        cp_charge.figures(path)
 
 
 # ------------------------------------------------------------------------------
