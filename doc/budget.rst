@@ -88,6 +88,10 @@ The table below gives the measured cost of each item that runs in CI at this ste
      - 63.4
      - none (not in CI)
      - ``make crossings`` under ``/usr/bin/time`` at the commit that added the ``cp_charge`` bench, 8 cores: 9 min 7 s wall, 3,805 s user, 11 corners of ``tune``, ``cp``, ``cp_charge`` and the three ``lpf`` benches
+   * - Whole ``signoff run``, with ``cp_charge``, the sized drivers and the filter resized for the crossings
+     - 35.1
+     - 112 (all benches and checks)
+     - ``signoff run signoff/pll.toml -v`` under ``/usr/bin/time`` in ``/work/main`` at the commit that added the crossings run, 8 cores, while ``make test`` ran beside it: 6 min 18 s wall, 34 min 51 s user, 14 s system; the spec check took 338 s of wall time
    * - Whole ``signoff run``, every cell with "rc", the supply network and the resized filter
      - 25.6
      - 112 (all benches and checks)
@@ -103,3 +107,5 @@ The table below gives the measured cost of each item that runs in CI at this ste
 The ``tune`` bench now costs 3.5 core-minutes for four corners with capacitance only and 6.8 with wire resistance, against 20.8 and about 36 in its former form, which ran 35 ns per point from the supply ramp and took 511 and 487 core-seconds at tt and slow_hot with wire resistance (commit 7ab1a7f). The saving comes from starting every point from its operating point, where the bias is already settled, and from stopping each transient once two periods after 3 ns are complete (``doc/datasheet.rst`` section 1.6). Every point still costs about 1 s of one core for the reset and the operating point, and the ring is still simulated with a largest step of 10 ps. In a single run of band 7 at 0.9 V at fast_cold with wire resistance, 20 ps read 2.379 GHz against 2.403 GHz at 10 ps and 2.409 GHz at 5 ps, so 20 ps was not taken. With ``cp`` at 1.7 core-minutes, ``tune`` and ``cp`` together take 5.2 core-minutes with capacitance only and 8.5 with wire resistance on the VCO, so the 8 core-minutes that the plan gives to ``tune``, ``cp``, ``droop`` and ``divider`` are exceeded once the VCO is extracted with wire resistance, before ``droop`` and ``divider`` exist. The rows of the whole CI runs above were measured with the former bench.
 
 With its supply network the VCO's extracted netlist holds 2,094 resistors, and ``tune`` takes about 7.2 core-minutes for four corners at the speed of the first set of runs (tt and slow_hot measured, times two), within the 8 core-minutes set for it, but 11.2 in a later set on the same machine while it ran about 1.7 times slower. The row ``vco_high_band_cold`` adds one more run at slow_hot with -40 C. ``tune`` and ``cp`` together therefore take 10.7 to 15.3 core-minutes, over the plan's 8 for ``tune``, ``cp``, ``droop`` and ``divider``. A whole ``.ci/run`` stays well inside its 120 core-minutes.
+
+``cp_charge`` adds 8.7 to 10.5 core-minutes for four corners, more than ``tune`` and ``cp`` together cost before it, because each of its fourteen transients runs 520 ns of the extracted pump with a tight local error. ``tune``, ``cp`` and ``cp_charge`` now take about 19 to 26 core-minutes against the plan's 8 for ``tune``, ``cp``, ``droop`` and ``divider``. Cheaper forms were not tried: a shorter settling time than the 500 ns that the review's deck used, or one transient per voltage that carries the four pulses in turn. A whole ``signoff run`` took 35 core-minutes, within the 112 that CI leaves it.
