@@ -1,9 +1,9 @@
 * cp_charge: charge per PFD pulse of the pump into 30 pF held by .ic at 0.3, 0.6 and 0.9 V
 * The output starts from .ic with the bias at its operating point and settles for 500 ns.
-* The run ends 19 ns after the pulse, by when the output has settled.
 * One pulse follows: up alone for 1 ns, dn alone for 1 ns, or both for the PFD's reset
 * overlap of 300 ps; a run with no pulse gives the drift that the post step subtracts. At 0.6 V
-* a lone 300 ps up pulse and a lone 300 ps dn pulse follow.
+* a lone 300 ps up pulse and a lone 300 ps dn pulse follow. Every run ends at 520 ns, about
+* 19 ns after its pulse, by when the output has settled.
 * Widths are taken at half height, so the flat top is the width less one 50 ps edge.
 .param upon=0 dnon=0 width=1n vstart=0.6 edge=50p cload=30p
 vdd vdd 0 {vdd}
