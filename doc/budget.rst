@@ -84,6 +84,10 @@ The table below gives the measured cost of each item that runs in CI at this ste
      - 8.7 to 10.5
      - part of the 8 for ``tune``, ``cp``, ``droop`` and ``divider``
      - ``signoff sim signoff/pll.toml cp_charge --corner C --out build/DIR`` under ``/usr/bin/time``, four at a time, at the commit that sized the drivers: 115.0, 135.6, 142.0 and 139.8 core-seconds at tt, slow_hot, fast_cold and fast_hot, with twelve transients of 520 ns; the two lone 300 ps pulses added after it make fourteen, about 17 % more by count, not timed alone
+   * - ``calibrate``, 4 corners, extracted ``vco`` with "rc"
+     - 10.2
+     - part of the 8 for ``tune``, ``cp``, ``droop`` and ``divider``
+     - ``kaitune calibrate --netlist build/signoff/pll/spec/tune/tt/cells.spice --write`` under ``/usr/bin/time`` at the commit that added the command, the four corners one after another: 609 core-seconds, 14 or 15 transient points in 6 or 7 ngspice runs a corner; the ``calibrate`` bench of ``signoff`` runs the same search
    * - ``make crossings``, outside CI
      - 63.4
      - none (not in CI)
@@ -108,4 +112,4 @@ The ``tune`` bench now costs 3.5 core-minutes for four corners with capacitance 
 
 With its supply network the VCO's extracted netlist holds 2,094 resistors, and ``tune`` takes about 7.2 core-minutes for four corners at the speed of the first set of runs (tt and slow_hot measured, times two), within the 8 core-minutes set for it, but 11.2 in a later set on the same machine while it ran about 1.7 times slower. The row ``vco_high_band_cold`` adds one more run at slow_hot with -40 C. ``tune`` and ``cp`` together therefore take 10.7 to 15.3 core-minutes, over the plan's 8 for ``tune``, ``cp``, ``droop`` and ``divider``. A whole ``.ci/run`` stays well inside its 120 core-minutes.
 
-``cp_charge`` adds 8.7 to 10.5 core-minutes for four corners, more than ``tune`` and ``cp`` together cost before it, because each of its fourteen transients runs 520 ns of the extracted pump with a tight local error. ``tune``, ``cp`` and ``cp_charge`` now take about 19 to 26 core-minutes against the plan's 8 for ``tune``, ``cp``, ``droop`` and ``divider``. Cheaper forms were not tried: a shorter settling time than the 500 ns that the review's deck used, or one transient per voltage that carries the four pulses in turn. A whole ``signoff run`` took 35 core-minutes, within the 112 that CI leaves it.
+``cp_charge`` adds 8.7 to 10.5 core-minutes for four corners, more than ``tune`` and ``cp`` together cost before it, because each of its fourteen transients runs 520 ns of the extracted pump with a tight local error. ``tune``, ``cp``, ``cp_charge`` and ``calibrate`` now take about 29 to 36 core-minutes against the plan's 8 for ``tune``, ``cp``, ``droop`` and ``divider``. Cheaper forms were not tried: a shorter settling time than the 500 ns that the review's deck used, or one transient per voltage that carries the four pulses in turn. A whole ``signoff run`` took 35 core-minutes, within the 112 that CI leaves it.

@@ -217,6 +217,49 @@ Each kind of figure that the model or the tables give is compared once with a ha
      - schematic within 2 % and 1 %, extracted layout in ``doc/datasheet.rst`` section 3
      - ``tests/test_lpf.py``
 
+5.1 KVCO and Icp against ngspice
+--------------------------------
+
+``kaitune size`` predicts the local KVCO at each corner's calibrated point and Icp at 0.6 V from first-order equations and the device tables, and compares them with the ``calibrate`` and ``cp`` benches on the cells extracted with wire resistance (``doc/datasheet.rst`` sections 1.8 and 2.2). The KVCO is the slope of the degenerated V-to-I device (mv over rv, gm from the tables at its solved operating point), times the mirror ratios into the ring's tail for the band code, over 8 C V of the ring, with C and V as in the ring-current estimate of section 4. Icp is eight pu units times the reference current of the charge pump's bias, which puts the Vgs of nv0 at half that current across the four rdeg segments. The table was printed by ``kaitune size`` at the commit that added ``kaitune calibrate``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Band, vctrl
+     - KVCO model / ngspice, GHz/V
+     - Ratio
+     - Icp model / ngspice, uA
+     - Ratio
+   * - tt
+     - 2, 0.677 V
+     - 1.194 / 0.665
+     - 1.79
+     - 49.41 / 49.91
+     - 0.99
+   * - slow_hot
+     - 4, 0.695 V
+     - 1.685 / 0.495
+     - 3.40
+     - 50.05 / 48.30
+     - 1.04
+   * - fast_cold
+     - 1, 0.556 V
+     - 0.886 / 0.926
+     - 0.96
+     - 49.47 / 51.49
+     - 0.96
+   * - fast_hot
+     - 1, 0.477 V
+     - 0.886 / 0.846
+     - 1.05
+     - 49.10 / 51.84
+     - 0.95
+
+Icp agrees within 5 % at every corner. The KVCO agrees within 5 % in band 1 at the fast corners, but reads 1.79 times ngspice in band 2 at tt and 3.40 times in band 4 at slow_hot. The model makes the ring's frequency proportional to its tail current, and at 1.2 GHz it gives a ring current within 8 % of the simulated one at tt (section 6), so the simulated frequency must rise far less than in proportion to the tail current at those points. Where this comes from was not simulated. The sink of the ring's tail sits close to triode at slow_hot in the upper bands (``doc/datasheet.rst`` section 1.9), which would compress the current's slope there. ``tests/test_model_proof.py`` fails where a ratio reaches 2, and keeps slow_hot's KVCO there as a listed miss, and tt's and slow_hot's beyond 25 %, which ``signoff/pending`` lists under ``kaitune:test:model_proof``.
+
+With the measured local KVCO and Icp of each corner and that corner's passives, the loop keeps 66.45 to 66.50 degrees of phase margin, least at slow_hot, and its unity gain ranges from 3.09 MHz (slow_hot) to 5.01 MHz (fast_cold), against 4 MHz at the design point.
+
 6. Limitations
 ==============
 

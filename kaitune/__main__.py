@@ -6,7 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from kaitune import bench, cells, cp, lpf, size, tune
+from kaitune import bench, calibrate, cells, cp, lpf, size, tune
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "runs"
@@ -83,6 +83,13 @@ def main(argv=None):
     command.set_defaults(action=build)
     command = commands.add_parser("size", help="size the loop and filter of the default target")
     command.set_defaults(action=lambda arguments: size.main())
+    command = commands.add_parser("calibrate", help="band code and vctrl for 1.2 GHz per corner")
+    command.add_argument("corners", nargs="*")
+    command.add_argument("--netlist", help="extracted VCO netlist; the schematic by default")
+    command.add_argument("--write", action="store_true", help="write kaitune/records/calibration.toml")
+    command.set_defaults(action=lambda arguments: calibrate.main(
+        arguments.corners + (["--netlist", arguments.netlist] if arguments.netlist else [])
+        + (["--write"] if arguments.write else [])))
     command = commands.add_parser("run", help="short benches of the default design")
     command.add_argument("--corner", default="tt")
     command.add_argument("--netlist", default=str(ROOT / "netlist" / "vco.spice"),

@@ -347,6 +347,111 @@ def vco_currents(corner_name, frequency):
 
 
 # ------------------------------------------------------------------------------
+# KVCO and Icp from the device tables, against ngspice
+# ------------------------------------------------------------------------------
+
+VI_VDS     = 0.5      # V across the V-to-I device mv, drain on the mp1 diode
+BIAS_VDS   = 0.5      # V across the charge pump's reference device nv0
+CALIBRATION = Path(__file__).resolve().parent / "records" / "calibration.toml"
+
+
+def rppd_ohm(size, corner):
+    r_scale, _ = passive_scales(corner)
+    return SHEET_TYPICAL * r_scale * size["l"] / (size["w"] + WIDTH_BIAS) + 2 * END_RPPD / size["w"]
+
+
+def _width_at(size, length):
+    """Width of a device of the table's length that carries the same current, long-channel scaled."""
+    return size["w"] * length / size["l"]
+
+
+def vi_current(corner_name, vctrl):
+    """(current A, small-signal transconductance S) of the degenerated V-to-I device mv."""
+    corner = spec.corner(corner_name)
+    record = records.load("vco")["vco"]
+    table = devices.table("sg13_lv_nmos", corner_name, 0.13)
+    width = _width_at(record["mv"], 0.13)
+    resistance = rppd_ohm(record["rv"], corner)
+    low, high = 0.0, vctrl / resistance
+    for _ in range(60):
+        current = 0.5 * (low + high)
+        vgs = vctrl - current * resistance
+        if vgs <= table.vgs[0] or table.lookup("id_w", vgs, VI_VDS) * width < current:
+            high = current
+        else:
+            low = current
+    current = 0.5 * (low + high)
+    gm = table.lookup("gm_id", vctrl - current * resistance, VI_VDS) * current
+    return current, gm / (1 + gm * resistance)
+
+
+def kvco_model(corner_name, band, vctrl):
+    """Local KVCO in Hz/V at vctrl: the V-to-I slope, through its mirrors into the ring's tail,
+    over 8 C V of the ring (vco_currents)."""
+    record = records.load("vco")["vco"]
+    _, slope = vi_current(corner_name, vctrl)
+    ratio = record["mp2"]["w"] / record["mp1"]["w"]
+    copies = record["mf"]["w"] + sum(record[f"me{bit}"]["w"] for bit in range(3) if band >> bit & 1)
+    ratio *= copies / record["mn1"]["w"]
+    ratio *= record["mp4"]["w"] / record["mp3"]["w"] * record["mn4"]["w"] / record["mn3"]["w"]
+    node, _, _ = vco_currents(corner_name, 1.2e9)
+    swing = spec.corner(corner_name).vdd - VG
+    return ratio * slope / (8 * node * swing)
+
+
+def icp_model(corner_name):
+    """Icp in A from the pump's Vgs-over-R reference: nv0 carries half of the reference current
+    (nf0 and the two na units mirror it), and its Vgs sits across the four rdeg segments. The
+    eight pu units copy the pa0 diode."""
+    corner = spec.corner(corner_name)
+    bias = records.load("cp")["cp_bias"]
+    pump = records.load("cp")["cp"]
+    resistance = sum(rppd_ohm(bias[f"rdeg{index}"], corner) for index in range(4))
+    table = devices.table("sg13_lv_nmos", corner_name, 2.0)
+    width = _width_at(bias["nv0"], 2.0)
+    low, high = 0.0, corner.vdd / resistance
+    for _ in range(60):
+        current = 0.5 * (low + high)
+        vgs = current * resistance
+        if vgs > table.vgs[-1] or table.lookup("id_w", vgs, BIAS_VDS) * width > current / 2:
+            high = current
+        else:
+            low = current
+    reference = 0.5 * (low + high)
+    units = sum(1 for name in pump if re.fullmatch(r"pu\d+", name))
+    return reference * units * pump["pu0"]["w"] / bias["pa0"]["w"]
+
+
+def _pm_and_bandwidth(model):
+    return {"pm": loop.phase_margin(model), "fc": loop.unity_gain(model)}
+
+
+def calibration(path=CALIBRATION):
+    if not Path(path).is_file():
+        raise ValueError(f"no calibration record {path}; run kaitune calibrate --write")
+    return tomllib.loads(Path(path).read_text())
+
+
+def model_proof(data=None, cal=None):
+    """One row per corner: the model's KVCO at the calibrated point and Icp at 0.6 V against
+    the calibrate and cp benches on the extracted cells."""
+    data = data or measured()
+    cal = cal or calibration()
+    rows = []
+    for name in spec.corners():
+        if name not in cal:
+            raise ValueError(f"the calibration record has no corner {name}")
+        point = cal[name]
+        kvco = kvco_model(name, int(point["band"]), float(point["vctrl_v"]))
+        icp = icp_model(name)
+        measured_icp = 0.5 * (data[name]["iup"][1] + data[name]["idn"][1]) * 1e-6
+        rows.append({"corner": name, "band": int(point["band"]), "vctrl": float(point["vctrl_v"]),
+                     "kvco_model": kvco, "kvco_sim": float(point["kvco_ghz_v"]) * 1e9,
+                     "icp_model": icp, "icp_sim": measured_icp})
+    return rows
+
+
+# ------------------------------------------------------------------------------
 # Record
 # ------------------------------------------------------------------------------
 
@@ -458,6 +563,27 @@ def report(sized, data, target=TARGET):
     estimate, on = precharge_estimate(width, target)
     lines.append(f"precharge switches {width:g} um: {on:.0f} Ohm each at slow_hot, "
                  f"C1 settles in about {estimate * 1e9:.0f} ns (count {target.count / target.fref * 1e9:.0f} ns)")
+
+    try:
+        proof = model_proof(data)
+    except ValueError as error:
+        lines.append(f"model against ngspice: not run, {error}")
+    else:
+        lines.append("model against ngspice (calibrate and cp benches on the extracted cells)")
+        lines.append(f"  {'corner':<10}{'band':>5}{'vctrl':>8}{'KVCO model':>12}{'ngspice':>9}{'ratio':>7}"
+                     f"{'Icp model':>11}{'ngspice':>9}{'ratio':>7}")
+        for row in proof:
+            lines.append(f"  {row['corner']:<10}{row['band']:>5}{row['vctrl']:>8.3f}{row['kvco_model'] / 1e9:>12.3f}"
+                         f"{row['kvco_sim'] / 1e9:>9.3f}{row['kvco_model'] / row['kvco_sim']:>7.2f}"
+                         f"{row['icp_model'] * 1e6:>11.2f}{row['icp_sim'] * 1e6:>9.2f}{row['icp_model'] / row['icp_sim']:>7.2f}")
+        measured_rows = [{"corner": row["corner"],
+                          **_pm_and_bandwidth(at_corner(sized, spec.corner(row["corner"]), row["icp_sim"], row["kvco_sim"]))}
+                         for row in proof]
+        worst = extreme(measured_rows, "pm", min)
+        lines.append("loop at each corner's calibrated point, measured local KVCO and Icp")
+        for row in measured_rows:
+            lines.append(f"  {row['corner']:<10} phase margin {row['pm']:.2f} deg  unity gain {row['fc'] / 1e6:.3f} MHz")
+        lines.append(f"  worst: {worst['corner']}, {worst['pm']:.2f} deg")
 
     record = records.load("vco")["vco"]
     lines.append("VCO ring from the device tables (record's ring devices)")

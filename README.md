@@ -15,7 +15,7 @@ Two commands do all set-up on a fresh machine with the kit in `$PDK_ROOT` (defau
 
 Other targets are `make netlists`, `make layouts` (GDS into `build/gds`, never committed), `make views` (both, whatever is on disk), `make layout-checks` (common centroid, dummies and guard ring of the charge pump's mirrors) and `make signoff`. `.venv/bin/python -m kaitune run --netlist build/signoff/pll/netlists/vco.spice` repeats the VCO benches on the extracted netlist that a sign-off run leaves.
 
-`kaitune size` prints the loop values, the phase margin and bandwidth over every corner and band with the corner of each worst case, the model's lock time per corner and first-order VCO ring currents, and writes `kaitune/records/lpf.toml`. The device tables that it reads are committed in `kaitune/tables/`, each naming its generator; `.venv/bin/python -m kaitune.devices` rebuilds them in about 8 s of one core, and a test compares them with a fresh sweep.
+`kaitune size` prints the loop values, the phase margin and bandwidth over every corner and band with the corner of each worst case, the model's lock time per corner and first-order VCO ring currents, and writes `kaitune/records/lpf.toml`. It also compares its first-order KVCO at each corner's calibrated point and its Icp with the calibrate and cp benches on the extracted cells, and prints the loop at those measured values. `kaitune calibrate` picks, per corner, the band code whose 1.2 GHz point lies nearest vctrl = 0.6 V, by transient runs on the schematic or on an extracted netlist (`--netlist`), and prints the band, vctrl, local KVCO and supply current; `--write` writes `kaitune/records/calibration.toml`. `make crossings`, outside CI, runs the shortest bench of every laid-out cell at the crossings of the specification's ranges. The device tables that it reads are committed in `kaitune/tables/`, each naming its generator; `.venv/bin/python -m kaitune.devices` rebuilds them in about 8 s of one core, and a test compares them with a fresh sweep.
 
 The venv holds hdl21, ihp-hdl21, numpy, scipy, optuna, pytest and the klayout module (for the layout checker) at the versions pinned in `requirements.txt` and `requirements-lock.txt`. Every ngspice run has its own folder under `build/runs`, one thread and a fixed seed, and a failed run, an ngspice error or a missing measure is an error.
 
@@ -32,7 +32,7 @@ The repository is laid out by design view.
 | Folder             | Contents                                                          |
 |--------------------|-------------------------------------------------------------------|
 | `kaitune/`         | the package: benches, coverage, generators and layout scripts     |
-| `kaitune/records/` | one sizing record per cell, read by its netlist and layout generators; `lpf.toml` is written by `kaitune size`, `measured.toml` holds extracted VCO and charge-pump figures that it scores with |
+| `kaitune/records/` | one sizing record per cell, read by its netlist and layout generators; `lpf.toml` is written by `kaitune size`, `calibration.toml` by `kaitune calibrate`, `measured.toml` holds extracted VCO and charge-pump figures that `kaitune size` scores with |
 | `kaitune/tables/`  | generated gm/ID, gain, fT and leakage tables of the kit's MOS devices per corner |
 | `netlist/`         | generated SPICE of every cell, committed with its generator's name |
 | `benches/`         | ngspice decks with their control scripts                          |
