@@ -92,6 +92,10 @@ The table below gives the measured cost of each item that runs in CI at this ste
      - 63.4
      - none (not in CI)
      - ``make crossings`` under ``/usr/bin/time`` at the commit that added the ``cp_charge`` bench, 8 cores: 9 min 7 s wall, 3,805 s user, 11 corners of ``tune``, ``cp``, ``cp_charge`` and the three ``lpf`` benches
+   * - Whole ``signoff run``, with ``calibrate`` added
+     - 44.7
+     - 112 (all benches and checks)
+     - ``signoff run signoff/pll.toml -v`` under ``/usr/bin/time`` in ``/work/main`` at the commit that added ``kaitune calibrate``, 8 cores: 7 min 47 s wall, 44 min 23 s user, 18 s system; the spec check took 427 s of wall time, and ``calibrated_vctrl`` read 0.4768 to 0.6952 V, as the record
    * - Whole ``signoff run``, with ``cp_charge``, the sized drivers and the filter resized for the crossings
      - 35.1
      - 112 (all benches and checks)
@@ -112,4 +116,4 @@ The ``tune`` bench now costs 3.5 core-minutes for four corners with capacitance 
 
 With its supply network the VCO's extracted netlist holds 2,094 resistors, and ``tune`` takes about 7.2 core-minutes for four corners at the speed of the first set of runs (tt and slow_hot measured, times two), within the 8 core-minutes set for it, but 11.2 in a later set on the same machine while it ran about 1.7 times slower. The row ``vco_high_band_cold`` adds one more run at slow_hot with -40 C. ``tune`` and ``cp`` together therefore take 10.7 to 15.3 core-minutes, over the plan's 8 for ``tune``, ``cp``, ``droop`` and ``divider``. A whole ``.ci/run`` stays well inside its 120 core-minutes.
 
-``cp_charge`` adds 8.7 to 10.5 core-minutes for four corners, more than ``tune`` and ``cp`` together cost before it, because each of its fourteen transients runs 520 ns of the extracted pump with a tight local error. ``tune``, ``cp``, ``cp_charge`` and ``calibrate`` now take about 29 to 36 core-minutes against the plan's 8 for ``tune``, ``cp``, ``droop`` and ``divider``. Cheaper forms were not tried: a shorter settling time than the 500 ns that the review's deck used, or one transient per voltage that carries the four pulses in turn. A whole ``signoff run`` took 35 core-minutes, within the 112 that CI leaves it.
+``cp_charge`` adds 8.7 to 10.5 core-minutes for four corners, more than ``tune`` and ``cp`` together cost before it, because each of its fourteen transients runs 520 ns of the extracted pump with a tight local error. ``tune``, ``cp``, ``cp_charge`` and ``calibrate`` now take about 29 to 36 core-minutes against the plan's 8 for ``tune``, ``cp``, ``droop`` and ``divider``. Cheaper forms were not tried: a shorter settling time than the 500 ns that the review's deck used, or one transient per voltage that carries the four pulses in turn. A whole ``signoff run`` took 35 core-minutes before ``calibrate`` and 45 with it, within the 112 that CI leaves it.
