@@ -21,8 +21,8 @@ xdut vdd 0 up dn cp_out cp
 
 .control
 set num_threads=1
-* the load's capacitance for the post step, read from the element itself
-op
+* the load's capacitance for the post step, read from the element itself; no operating
+* point is run for it, since cp_out has no DC path without the transient's .ic
 let cload_pf = @cload[capacitance] * 1e12
 echo "cload_pf = $&cload_pf"
 wrdata cp_charge_cload.txt cload_pf
