@@ -111,7 +111,12 @@ def run(deck_text, corner, folder, netlists=(), params=None, expect=(), seed=SEE
         deck = assemble(deck_text, corner, netlists, params, seed)
     except KeyError as error:
         raise BenchError(folder, str(error)) from None
+    return run_deck(deck, folder, expect)
 
+
+def run_deck(deck, folder, expect=()):
+    """Run a whole deck in batch ngspice in folder, which must exist, and return {name: value}."""
+    folder = Path(folder)
     init = (KIT / ".spiceinit").read_text()
     (folder / ".spiceinit").write_text(init + "\nset num_threads=1\n")
     (folder / "run.sp").write_text(deck)

@@ -4,7 +4,6 @@
 
 import math
 import os
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -149,17 +148,7 @@ class SignoffRunner:
         folder.mkdir(parents=True, exist_ok=True)
         title, _, body = deck_body(points).partition("\n")
         deck = "\n".join([title, f".include {self.header.resolve()}", f".include {self.netlist.resolve()}", body])
-        (folder / "run.sp").write_text(deck)
-        spiceinit = bench.KIT / ".spiceinit"
-        (folder / ".spiceinit").write_text(spiceinit.read_text() + "\nset num_threads=1\n")
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdin=subprocess.DEVNULL,
-                                capture_output=True, text=True,
-                                env=dict(os.environ, OMP_NUM_THREADS="1"))
-        log = result.stdout + result.stderr
-        (folder / "run.log").write_text(log)
-        if result.returncode != 0:
-            raise bench.BenchError(folder, f"ngspice exited with {result.returncode}")
-        return readings(bench.parse(log, folder), points, folder)
+        return readings(bench.run_deck(deck, folder), points, folder)
 
 
 # ------------------------------------------------------------------------------
