@@ -9,11 +9,12 @@ export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-CELLS    := vco cp lpf
-NETLISTS := $(CELLS:%=netlist/%.spice)
-LAYOUTS  := $(CELLS:%=build/gds/%.gds)
+CELLS     := vco cp lpf divider pfd
+ROW_CELLS := divider pfd
+NETLISTS  := $(CELLS:%=netlist/%.spice)
+LAYOUTS   := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: run test venv netlists layouts views layout-checks signoff crossings clean
+.PHONY: run test venv netlists layouts views layout-checks signoff crossings lock-window clean
 
 # ------------------------------------------------------------------------------
 # Main targets
@@ -37,6 +38,15 @@ crossings: netlists layouts | venv
 	$(PY) -m kaitune.crossings build/crossings
 	signoff run build/crossings/pll.toml --only spec -v
 
+# Outside CI: the lock detector's window per corner, from a ramp of the phase error on the
+# extracted pfd (kaitune/pfd_lock.py --window), one corner a process.
+lock-window: netlists layouts | venv
+	signoff extract signoff/pll.toml pfd
+	for corner in tt slow_hot fast_cold fast_hot; do \
+	  $(PY) -m kaitune.pfd_lock --window build/extracted/pfd.spice $$corner > build/lock_window_$$corner.txt & \
+	done; wait
+	cat build/lock_window_*.txt
+
 # ------------------------------------------------------------------------------
 # Virtual environment
 # ------------------------------------------------------------------------------
@@ -57,9 +67,19 @@ netlists: $(NETLISTS)
 netlist/%.spice: kaitune/cells/%.py kaitune/records/%.toml kaitune/cells/__init__.py kaitune/cells/devices.py | venv
 	$(PY) -m kaitune build $*
 
+# Cells of the kit's standard cells, the PFD's lock detector mapped by yosys
+netlist/divider.spice: kaitune/cells/stdcells.py
+netlist/pfd.spice: kaitune/logic/lockdet.v kaitune/cells/synth.py kaitune/cells/stdcells.py
+
 layouts: $(LAYOUTS)
 
 build/gds/%.gds: kaitune/layout/%.py kaitune/layout/kit.py kaitune/layout/route.py kaitune/records/%.toml
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r kaitune/layout/$*.py -rd out=$@
+
+# Rows of standard cells, placed and routed from the netlist
+$(ROW_CELLS:%=build/gds/%.gds): build/gds/%.gds: kaitune/layout/%.py kaitune/layout/rows.py kaitune/layout/kit.py netlist/%.spice
+build/gds/divider.gds: kaitune/layout/tspc.py
 	mkdir -p build/gds
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r kaitune/layout/$*.py -rd out=$@
 

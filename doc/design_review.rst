@@ -20,7 +20,7 @@ The plan was reviewed before design work began, and ten findings (R1 to R10) cha
      - A synchronous divide-by-8 needs about 0.92 ns for its carry path at slow_hot against a 0.83 ns period, so the loop runs away during acquisition.
      - high
      - Ripple of toggle flip-flops, and a rule that the divider's highest frequency at slow_hot on vvdd exceeds the top band at vctrl = vdd.
-     - ``divider`` bench at every corner and ``lock`` at slow_hot (step 5 and step 6, not built yet).
+     - ``divider`` bench at every corner on the extracted cell: ``divider_margin`` (highest clock divided by exactly 8 on vdd - 25 mV, at least 1.1 times the top band at vctrl = vdd) and ``divider_on_vco`` (the VCO's own top-band waveform divided by 8). The first stage is a TSPC flip-flop of the project's own, because the kit's fastest flip-flop failed the margin at slow_hot (``doc/datasheet.rst`` section 5). ``lock`` at slow_hot is step 6, not built yet.
    * - R2
      - With a single supply the sleeping logic current (under 10 uA) cannot be told apart from the VCO's 2 mA on the extracted top.
      - high
@@ -55,7 +55,7 @@ The plan was reviewed before design work began, and ten findings (R1 to R10) cha
      - A divider released from 000 restarts 180 degrees out of phase, and relock takes about 0.9 us against 1 us.
      - medium
      - Reset released through a two-flop synchroniser on the VCO clock, from a state whose first edge comes eight VCO periods later.
-     - ``relock`` from the gated state, printing the phase error at the first compare (step 9, not built yet).
+     - ``divider_restart`` at every corner on the extracted cell: the first output edge follows the eighth VCO edge after resetb rises, at 1.2 GHz, from the count 6 through a two-flop synchroniser (``doc/datasheet.rst`` section 5). ``relock`` from the gated state, printing the phase error at the first compare, is step 9, not built yet.
    * - R9
      - The droop budget rested on leakage figures that the kit does not give, and a longer lv nmos leaks more.
      - medium

@@ -8,6 +8,7 @@ from dataclasses import dataclass, field
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos", "rppd", "rsil", "rhigh",
                "cap_cmim", "cap_rfcmim"}
+KIT_CELLS = "sg13g2_"   # the kit's standard cells, leaves of a netlist like its devices
 
 
 @dataclass
@@ -85,7 +86,7 @@ def read(text):
 
 
 def flatten(cells, top):
-    """Kit devices of top with hierarchical names and top-level nets."""
+    """Kit devices and standard cells of top with hierarchical names and top-level nets."""
     devices = []
 
     def walk(cell, prefix, nets):
@@ -96,7 +97,7 @@ def flatten(cells, top):
                 if len(child.ports) != len(mapped):
                     raise ValueError(f"{prefix}{instance.name}: {len(mapped)} nodes for {len(child.ports)} ports")
                 walk(child, f"{prefix}{instance.name}.", dict(zip(child.ports, mapped)))
-            elif instance.cell in KIT_DEVICES:
+            elif instance.cell in KIT_DEVICES or instance.cell.startswith(KIT_CELLS):
                 devices.append(Instance(prefix + instance.name, mapped, instance.cell, instance.params, cell.name))
             else:
                 raise ValueError(f"{prefix}{instance.name}: unknown cell {instance.cell}")

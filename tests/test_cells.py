@@ -35,6 +35,8 @@ def test_record_sizes_reach_the_netlist(cell):
     parsed = netlist.read((ROOT / "netlist" / f"{cell}.spice").read_text())
     record = records.load(cell)
     for device in netlist.flatten(parsed, cell):
+        if device.cell.startswith(netlist.KIT_CELLS):
+            continue
         size = record[device.owner][device.name.split(".")[-1][1:]]
         assert netlist.number(device.params["w"]) == pytest.approx(size["w"] * 1e-6)
         assert netlist.number(device.params["l"]) == pytest.approx(size["l"] * 1e-6)

@@ -68,4 +68,6 @@ PLACEMENT = [
 # Build
 # ----------------------------------------------------------------------------
 
-route.build("cp", PLACEMENT, *route.inputs(globals(), "cp"), ring="vss")
+# The up and dn trunks run the height of the cell side by side, so up keeps two trunk places
+# clear of dn: 5 fF between them let the PFD's earlier edge pull the later one.
+route.build("cp", PLACEMENT, *route.inputs(globals(), "cp"), ring="vss", apart={"up": 2})

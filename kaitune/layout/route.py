@@ -446,7 +446,7 @@ def _riser_x(net, low, high, bottom, top, obstacles):
     raise ValueError(f"no room for a riser between x {low} and {high}, y {bottom} and {top}")
 
 
-def route(top, rows, ports, widths=None, ring=None):
+def route(top, rows, ports, widths=None, ring=None, apart=None):
     """Stack the rows with a channel above each, route every net and label the ports.
 
     Terminals reach Metal3 tracks of their row's channel by Metal2 stubs, those of a flipped
@@ -457,9 +457,11 @@ def route(top, rows, ports, widths=None, ring=None):
     other nets that span farther get a Metal4 trunk beside the rows. The Metal2 rails of
     one net in several rows are joined by a link left of the rows. widths gives a net the width
     of that many tracks. ring names a tapped net (vss) that gets a closed substrate tie around
-    the whole cell, joined to the bottom of its trunk. Returns the size of the cell in um.
+    the whole cell, joined to the bottom of its trunk. apart gives a trunk that many empty trunk
+    places before it, away from its neighbour. Returns the size of the cell in um.
     """
     widths = widths or {}
+    apart = apart or {}
     for index, row in enumerate(rows):
         if row.flipped and (index == 0 or rows[index - 1].flipped):
             raise ValueError(f"{row.cell.name}: a flipped row needs an unflipped row below it")
@@ -518,6 +520,7 @@ def route(top, rows, ports, widths=None, ring=None):
             continue
         xs = [x for nets in channels for x in nets.get(net, [])]
         side = "left" if not xs or sum(xs) / len(xs) < width / 2 else "right"
+        sides[side] += apart.get(net, 0)
         offset = TRUNK_MARGIN + sides[side] * TRUNK_PITCH
         trunks[net] = kit.snap(-offset if side == "left" else width + offset)
         sides[side] += 1
@@ -731,12 +734,12 @@ def inputs(namespace, cell):
             namespace.get("out", f"build/gds/{cell}.gds"))
 
 
-def build(cell, placement, netlist_path, record_path, output, ring=None):
+def build(cell, placement, netlist_path, record_path, output, ring=None, apart=None):
     with open(record_path, "rb") as file:
         record = tomllib.load(file)
     ports, devices = flatten(netlist_path, cell, record)
     layout, top = kit.new_layout(cell)
     rows = place_rows(layout, cell, devices, placement)
-    size = route(top, rows, ports, ring=ring)
+    size = route(top, rows, ports, ring=ring, apart=apart)
     print(f"{cell}: {len(devices)} devices in {len(rows)} rows, {size.width():.2f} x {size.height():.2f} um")
     kit.save(layout, output)
