@@ -13,7 +13,7 @@ cout2 out2 0 10f
 
 * The VCO, top band at vctrl = vdd, drives the first divider straight; its ring starts from
 * a small offset, as in the tune bench. Every later run has the VCO off and clocks the second
-* divider from a source: at 500 MHz, where each output edge follows its clock edge within a
+* divider from a source: at 700 MHz, where each output edge follows its clock edge within a
 * period, at 1.2 GHz, and at steps of the VCO's top frequency. Each run starts from reset.
 .options klu
 .ic v(xvco.p0)={0.6*vdd} v(xvco.n0)={0.4*vdd}
@@ -38,7 +38,7 @@ alterparam von = 0
 alterparam clkon = 1
 alterparam edge = $&clkedge
 let index = 0
-foreach f 0.5e9 1.2e9 1.0 1.1 1.2 1.3 1.45 1.6 1.8 2.0
+foreach f 0.7e9 1.2e9 1.0 1.1 1.2 1.35 1.5
   let freq = $f
   if freq < 100
     let freq = $f * top

@@ -11,11 +11,12 @@ vcpo cpo 0 0.6
 
 * One comparison per error, from reset. A positive error delays the divider edge, so it
 * gives an up pulse. resetb rises 2 ns before the earlier edge, so that edge opens the pulse
-* even where the error is close to a whole period. Errors under 0.5 ns run with tight
-* tolerances, which hold the widths to a fraction of a picosecond for the gain at 10 ps; the
-* default ones would read that gain 7 % high. KLU gave the same widths as the default solver
-* to 1 fs at slow_hot, 3.9 times faster on the extracted cells.
-.options klu
+* even where the error is close to a whole period. The tight tolerances hold the widths to a
+* fraction of a picosecond, which the gain at 10 ps needs; relaxed for the errors of 0.5 ns
+* and more alone, they moved the gain at -10 ps at fast_hot from 1.03 to 1.15. KLU gave the
+* same widths as the default solver to 1 fs at slow_hot, 3.9 times faster on the extracted
+* cells.
+.options reltol=1e-4 trtol=1 klu
 .control
 set num_threads=1
 set wr_singlescale
@@ -34,11 +35,6 @@ foreach e -6n -3.3333n -1n -100p -10p 0 10p 100p 1n 3.3333n 6n
   let stop = 8e-9 + late + 2e-9
   alterparam err = $e
   alterparam release = $&release
-  if abs(error) < 0.5e-9
-    option reltol=1e-4 trtol=1
-  else
-    option reltol=1e-3 trtol=7
-  end
   reset
   tran 5p $&stop 0 20p
   wrdata transfer$&index v(ref) v(div) v(up) v(dn) i(vcpo) v(xdut.upi) v(xdut.refw)

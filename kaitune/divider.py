@@ -2,7 +2,7 @@
 # kaitune/divider.py         Divider bench: top frequency, duty and restart
 # ==============================================================================
 # The divider bench writes the VCO run (vco) and one run a clock frequency (sweep0, ...):
-# 500 MHz, 1.2 GHz, then steps of the VCO's top frequency. The post step reads every
+# 700 MHz, 1.2 GHz, then steps of the VCO's top frequency. The post step reads every
 # frequency back from the clock's own edges.
 
 import os
@@ -13,7 +13,7 @@ from kaitune import bench, waves
 
 DIVISION = 8
 RESTART = 8          # VCO edges from resetb rising to the first output edge
-SLOW = 0.6e9         # under this the output edge follows its clock edge within a period
+SLOW = 0.9e9         # under this the output edge follows its clock edge within a period
 LOCK = 1.2e9
 SETTLE = 3e-9        # the VCO's ring is counted from here
 TIMED = (20, 30)     # its rising edges that time the top frequency, as the deck's meas does
@@ -104,7 +104,7 @@ def compute(folder):
             if abs(frequency / top - 1) < 2e-3:
                 at_top = entry
     if slow is None or lock is None or at_top is None:
-        raise ValueError("the sweep lacks the 500 MHz, the 1.2 GHz or the top-frequency run")
+        raise ValueError("the sweep lacks the 700 MHz, the 1.2 GHz or the top-frequency run")
 
     # ripple delay from the slow run, where it is under a clock period
     first = slow["out"][0][0]

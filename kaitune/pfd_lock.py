@@ -4,7 +4,7 @@
 # One transient from reset, with a divider edge placed by a PWL source in every period:
 #   outside  66 periods at +/-215 ps, alternating, just outside the window bound, so ld must
 #            stay low
-#   inside   67 periods at +/-50 ps, alternating, so ld must rise exactly 64 periods after the
+#   inside   67 periods at +/-40 ps, alternating, so ld must rise exactly 64 periods after the
 #            last period outside
 # The window run (--window, outside CI) ramps the error from 0 up to 270 ps and from 0 down to
 # -270 ps, one step a period, to find where each window flag first sets. The post step reads
@@ -21,10 +21,11 @@ BASE = 4e-9
 EDGE = 50e-12
 
 # The window: an error held within it for 64 periods bounds the mean output frequency to
-# 2 * 213 ps / (64 * 6.67 ns) = 0.1 % of 1.2 GHz; its lower bound is well above the static
-# error of a 900 ps reset overlap at 5 % charge-pump mismatch, 45 ps.
-WINDOW = (50e-12, 213e-12)
-INSIDE = 50e-12
+# 2 * 213 ps / (64 * 6.67 ns) = 0.1 % of 1.2 GHz. Its lower bound, 40 ps, lies above the
+# static error of a 340 ps reset overlap at 5 % charge-pump mismatch (17 ps, fast corners);
+# where the overlap is 850 ps (slow_hot, 43 ps of static error) the window is over 100 ps.
+WINDOW = (40e-12, 213e-12)
+INSIDE = 40e-12
 OUTSIDE = 215e-12
 RAMP_STEP = 15e-12
 RAMP_TOP = 270e-12
@@ -52,6 +53,8 @@ def divider_pwl(errors, vdd):
     return " ".join(f"{time * 1e9:.6f}n {value:.4g}" for time, value in points)
 
 
+# Gear integration: with the trapezoidal rule the run stopped at fast_cold, 11.6 ns in, on a
+# timestep too small in the count's flip-flops, with KLU and without it.
 def deck(vdd, window=False):
     errors = [error for _, error in schedule(window)]
     stop = BASE + (len(errors) + 0.5) * PERIOD
@@ -65,7 +68,7 @@ def deck(vdd, window=False):
         "xdut vvdd 0 ref div resetb up dn ld pfd",
         "cup up 0 5f",
         "cdn dn 0 5f",
-        ".options klu",
+        ".options klu method=gear",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",

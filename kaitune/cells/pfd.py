@@ -28,8 +28,11 @@ PORTS = ["vvdd", "vss", "ref", "div", "resetb", "up", "dn", "ld"]
 def chain(prefix, cells, first, last, supply):
     if not cells:
         raise ValueError(f"the delay chain {prefix} is empty")
+    if sum(cell.startswith("sg13g2_inv") for cell in cells) % 2:
+        raise ValueError(f"the delay chain {prefix} inverts")
     nets = [first] + [f"{prefix}{index}" for index in range(1, len(cells))] + [last]
-    return [(f"{prefix}{index}", cell, {"A": nets[index], "X": nets[index + 1], **supply})
+    return [(f"{prefix}{index}", cell, {"A": nets[index], ("Y" if cell.startswith("sg13g2_inv") else "X"): nets[index + 1],
+                                         **supply})
             for index, cell in enumerate(cells)]
 
 
@@ -48,8 +51,8 @@ def build(record):
         *(chain("rd", cells["reset_delay"], "bothb", "rdly", supply) if cells["reset_delay"] else []),
         ("rs", "sg13g2_and2_1", {"A": "rdly" if cells["reset_delay"] else "bothb", "B": "resetb", "X": "rst",
                                  **supply}),
-        ("ou", cells["out_inverter"], {"A": "upib", "Y": "up", **supply}),
-        ("od", cells["out_inverter"], {"A": "dnib", "Y": "dn", **supply}),
+        ("ou", cells["up_inverter"], {"A": "upib", "Y": "up", **supply}),
+        ("od", cells["dn_inverter"], {"A": "dnib", "Y": "dn", **supply}),
         *chain("wr", cells["window_up"], "ref", "refw", supply),
         *chain("wd", cells["window_dn"], "div", "divw", supply),
         ("gu", cells["flop"], flop("refw", "up", "resetb", "fup", "fupb")),
