@@ -109,6 +109,23 @@ The table below gives the measured cost of each item that runs in CI at this ste
      - 112 (all benches and checks)
      - ``signoff run signoff/pll.toml -v`` under ``/usr/bin/time`` in ``/work/main`` at the commit that added the filter's sizing, 8 cores: 4 min 29 s wall, 18 min 4 s user
 
+   * - ``divider``, 4 corners, extracted ``vco`` and ``divider`` with "rc"
+     - 35.9
+     - part of the 8 for ``tune``, ``cp``, ``droop`` and ``divider``
+     - ``signoff sim signoff/pll.toml divider --corner C --out build/DIR`` under ``/usr/bin/time``, four at a time, with the former sweep of ten clock frequencies: 544, 505, 569 and 554 core-seconds at tt, slow_hot, fast_cold and fast_hot; the sweep was then cut to seven, not timed alone
+   * - ``pfd``, 4 corners, extracted ``pfd`` and ``cp`` with "rc"
+     - 23.8
+     - none (the plan's budget has no PFD bench)
+     - ``signoff sim signoff/pll.toml pfd --corner C --out build/DIR`` under ``/usr/bin/time``, four at a time, eleven errors with KLU: 348, 333, 371 and 376 core-seconds at tt, slow_hot, fast_cold and fast_hot
+   * - ``pfd_lock``, 4 corners, extracted ``pfd`` with "rc"
+     - 40.6
+     - none (the plan's budget has no lock-detector bench)
+     - ``signoff sim signoff/pll.toml pfd_lock --corner C --out build/DIR`` under ``/usr/bin/time``, four at a time, 133 reference periods with KLU and Gear: 609, 553, 641 and 629 core-seconds at tt, slow_hot, fast_cold and fast_hot
+   * - Whole ``signoff run``, with ``divider``, ``pfd`` and ``pfd_lock``
+     - 125.1
+     - 112 (all benches and checks)
+     - ``signoff run signoff/pll.toml -v`` under ``/usr/bin/time`` in ``/work/main`` at the commit that fixed the PFD's window chains, 8 cores: 21 min 49 s wall, 124 min 34 s user, 30 s system, SIGNOFF OPEN
+
 2. Overrun
 ==========
 
@@ -117,3 +134,5 @@ The ``tune`` bench now costs 3.5 core-minutes for four corners with capacitance 
 With its supply network the VCO's extracted netlist holds 2,094 resistors, and ``tune`` takes about 7.2 core-minutes for four corners at the speed of the first set of runs (tt and slow_hot measured, times two), within the 8 core-minutes set for it, but 11.2 in a later set on the same machine while it ran about 1.7 times slower. The row ``vco_high_band_cold`` adds one more run at slow_hot with -40 C. ``tune`` and ``cp`` together therefore take 10.7 to 15.3 core-minutes, over the plan's 8 for ``tune``, ``cp``, ``droop`` and ``divider``. A whole ``.ci/run`` stays well inside its 120 core-minutes.
 
 ``cp_charge`` adds 8.7 to 10.5 core-minutes for four corners, more than ``tune`` and ``cp`` together cost before it, because each of its fourteen transients runs 520 ns of the extracted pump with a tight local error. ``tune``, ``cp``, ``cp_charge`` and ``calibrate`` now take about 29 to 36 core-minutes against the plan's 8 for ``tune``, ``cp``, ``droop`` and ``divider``. Cheaper forms were not tried: a shorter settling time than the 500 ns that the review's deck used, or one transient per voltage that carries the four pulses in turn. A whole ``signoff run`` took 35 core-minutes before ``calibrate`` and 45 with it, within the 112 that CI leaves it.
+
+The ``divider``, ``pfd`` and ``pfd_lock`` benches add about 100 core-minutes for four corners, twice what every earlier bench took together. ``pfd`` and ``pfd_lock`` simulate the whole PFD cell, 630 transistors and about 10,000 wire elements, and most of its devices belong to the lock detector's count, which switches on every reference edge. ``divider`` carries the extracted VCO in every run of its sweep, switched off after the first, because the deck of a bench can hold only one circuit. KLU, which the kit's start-up file leaves off, was taken for all three after it gave the same pulse widths as the default solver to 1 fs on one PFD case at slow_hot in a quarter of the time (97 s against 25 s). With these benches a whole ``signoff run`` no longer fits the 112 core-minutes that a 2-core CI machine would leave it. On the 8 cores of this machine it ends well inside the 60 minutes. Looser tolerances for the PFD's cases of 0.5 ns and more saved about 20 % but moved the gain at -10 ps at fast_hot from 1.03 to 1.15, so they were not kept. Cheaper forms not tried are a divider bench whose VCO runs in a bench of its own and fewer transfer cases at large errors.
