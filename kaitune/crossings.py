@@ -19,7 +19,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "pll.toml"
 
 # the shortest bench of every cell with a layout
-BENCHES = ("tune", "cp", "cp_charge", "lpf", "lpf_pre", "lpf_down")
+BENCHES = ("tune", "cp", "cp_charge", "lpf", "lpf_pre", "lpf_down", "divider", "pfd")
 
 # name, process, vdd, temp, res, cap; the typical corner is there because a configuration
 # needs one, and gives the run's own reference row

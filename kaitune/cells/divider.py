@@ -18,7 +18,7 @@
 #   b2 = Q_N2   the output, through a buffer
 
 from kaitune.cells.devices import module
-from kaitune.cells.stdcells import logic_module
+from kaitune.cells.stdcells import flop, logic_module
 
 PORTS = ["vvdd", "vss", "clk", "resetb", "out"]
 
@@ -65,16 +65,13 @@ def build(record):
     first = tspc(record["divider_tspc"])
     supply = {"VDD": "vvdd", "VSS": "vss"}
 
-    def flop(clock, d, reset, q, qn):
-        return {"CLK": clock, "D": d, "RESET_B": reset, "Q": q, "Q_N": qn, **supply}
-
     instances = [
         ("tie", "sg13g2_tiehi", {"L_HI": "one", **supply}),
-        ("sync1", cells["sync"], flop("clk", "one", "resetb", "s1", "s1b")),
-        ("sync2", cells["sync"], flop("clk", "s1", "resetb", "run", "runb")),
+        ("sync1", cells["sync"], flop("clk", "one", "resetb", "s1", "s1b", supply)),
+        ("sync2", cells["sync"], flop("clk", "s1", "resetb", "run", "runb", supply)),
         ("t0", first, {"clk": "clk", "rst": "runb", "q": "q0", "qb": "q0b", "vdd": "vvdd", "vss": "vss"}),
-        ("t1", cells["stage"], flop("q0b", "q1b", "run", "q1", "q1b")),
-        ("t2", cells["stage"], flop("q1", "q2b", "run", "q2", "q2b")),
+        ("t1", cells["stage"], flop("q0b", "q1b", "run", "q1", "q1b", supply)),
+        ("t2", cells["stage"], flop("q1", "q2b", "run", "q2", "q2b", supply)),
         ("ob", cells["buffer"], {"A": "q2b", "X": "out", **supply}),
     ]
     return logic_module("divider", PORTS, instances)

@@ -16,7 +16,7 @@
 # kaitune/logic/lockdet.v, on the reference clock, asserts ld after 64 comparisons in a row
 # with both flags low; one flag high clears it.
 
-from kaitune.cells.stdcells import logic_module
+from kaitune.cells.stdcells import flop, logic_module
 from kaitune.cells.synth import mapped
 
 # The lock detector's count is mapped from Verilog by yosys (kaitune.cells.synth).
@@ -40,13 +40,10 @@ def build(record):
     cells = record["pfd"]
     supply = {"VDD": "vvdd", "VSS": "vss"}
 
-    def flop(clock, d, reset, q, qn):
-        return {"CLK": clock, "D": d, "RESET_B": reset, "Q": q, "Q_N": qn, **supply}
-
     instances = [
         ("tie", "sg13g2_tiehi", {"L_HI": "one", **supply}),
-        ("fu", cells["phase_flop"], flop("ref", "one", "rst", "upi", "upib")),
-        ("fd", cells["phase_flop"], flop("div", "one", "rst", "dni", "dnib")),
+        ("fu", cells["phase_flop"], flop("ref", "one", "rst", "upi", "upib", supply)),
+        ("fd", cells["phase_flop"], flop("div", "one", "rst", "dni", "dnib", supply)),
         ("both", "sg13g2_nand2_1", {"A": "upi", "B": "dni", "Y": "bothb", **supply}),
         *(chain("rd", cells["reset_delay"], "bothb", "rdly", supply) if cells["reset_delay"] else []),
         ("rs", "sg13g2_and2_1", {"A": "rdly" if cells["reset_delay"] else "bothb", "B": "resetb", "X": "rst",
@@ -55,8 +52,8 @@ def build(record):
         ("od", cells["dn_inverter"], {"A": "dnib", "Y": "dn", **supply}),
         *chain("wr", cells["window_up"], "ref", "refw", supply),
         *chain("wd", cells["window_dn"], "div", "divw", supply),
-        ("gu", cells["flop"], flop("refw", "up", "resetb", "fup", "fupb")),
-        ("gd", cells["flop"], flop("divw", "dn", "resetb", "fdn", "fdnb")),
+        ("gu", cells["flop"], flop("refw", "up", "resetb", "fup", "fupb", supply)),
+        ("gd", cells["flop"], flop("divw", "dn", "resetb", "fdn", "fdnb", supply)),
         ("cb", cells["clock_buffer"], {"A": "ref", "X": "refc", **supply}),
         *mapped("lockdet", "lockdet", "ld_", {"clk": "refc", "rstn": "resetb", "fup": "fup", "fdn": "fdn",
                                               "ld": "ld"}, ("vvdd", "vss")),

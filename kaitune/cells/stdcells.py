@@ -75,3 +75,8 @@ def logic_module(name, ports_of_cell, instances):
             raise ValueError(f"{name}.{instance} ({cell_name}): missing {missing}, unknown {extra}")
         module.add(external()(**{port: signal(net) for port, net in connections.items()}), name=instance)
     return module
+
+
+def flop(clock, d, reset, q, qn, supply):
+    """Connections of a kit flip-flop with reset, dfrbp_1 or dfrbp_2."""
+    return {"CLK": clock, "D": d, "RESET_B": reset, "Q": q, "Q_N": qn, **supply}
