@@ -9,12 +9,13 @@ export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-CELLS     := vco cp lpf divider pfd
+CELLS     := vco cp lpf divider pfd pll
+DRAWN     := vco cp lpf divider pfd
 ROW_CELLS := divider pfd
 NETLISTS  := $(CELLS:%=netlist/%.spice)
-LAYOUTS   := $(CELLS:%=build/gds/%.gds)
+LAYOUTS   := $(DRAWN:%=build/gds/%.gds)
 
-.PHONY: run test venv netlists layouts views layout-checks signoff crossings lock-window clean
+.PHONY: run test venv netlists layouts views layout-checks signoff crossings lock lock-window clean
 
 # ------------------------------------------------------------------------------
 # Main targets
@@ -37,6 +38,12 @@ signoff: netlists layouts
 crossings: netlists layouts | venv
 	$(PY) -m kaitune.crossings build/crossings
 	signoff run build/crossings/pll.toml --only spec -v
+
+# Outside CI: the whole sign-off with the loop benches (signoff/loops_all.toml), the lock
+# bench on the schematic top with the extracted blocks (kaitune/lock.py). One corner of it
+# takes longer than the whole CI run.
+lock: netlists layouts | venv
+	signoff run signoff/pll.toml -D loops=all -v
 
 # Outside CI: the lock detector's window per corner, from a ramp of the phase error on the
 # extracted pfd (kaitune/pfd_lock.py --window), one corner a process.
@@ -71,6 +78,10 @@ netlist/%.spice: kaitune/cells/%.py kaitune/records/%.toml kaitune/cells/__init_
 netlist/divider.spice: kaitune/cells/stdcells.py
 netlist/pfd.spice: kaitune/logic/lockdet.v kaitune/cells/synth.py kaitune/cells/stdcells.py
 
+# The top holds the blocks by name and the controller mapped by yosys
+netlist/pll.spice: kaitune/logic/pllctrl.v kaitune/cells/synth.py kaitune/cells/stdcells.py \
+  kaitune/cells/vco.py kaitune/cells/cp.py kaitune/cells/lpf.py kaitune/cells/divider.py kaitune/cells/pfd.py
+
 layouts: $(LAYOUTS)
 
 build/gds/%.gds: kaitune/layout/%.py kaitune/layout/kit.py kaitune/layout/route.py kaitune/records/%.toml
@@ -87,7 +98,7 @@ build/gds/divider.gds: kaitune/layout/tspc.py
 views: venv
 	$(PY) -m kaitune build $(CELLS)
 	mkdir -p build/gds
-	for cell in $(CELLS); do \
+	for cell in $(DRAWN); do \
 	  KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r kaitune/layout/$$cell.py -rd out=build/gds/$$cell.gds || exit 1; \
 	done
 

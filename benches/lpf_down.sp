@@ -1,5 +1,6 @@
 * lpf_down: precharge of a filter left at vdd, supply on, as after a short resetb pulse
-.param tdischarge=53n
+.param tdischarge=46.7n
+* dis is held for 8 reference edges from the release, at least 7 periods (46.7 ns)
 vdd vdd 0 {vdd}
 vpre pre 0 pwl(0 0 1n 0 1.1n {vdd})
 vdis dis 0 pwl(0 0 1n 0 1.1n {vdd} {1n+tdischarge} {vdd} {1.1n+tdischarge} 0)

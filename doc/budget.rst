@@ -136,3 +136,88 @@ With its supply network the VCO's extracted netlist holds 2,094 resistors, and `
 ``cp_charge`` adds 8.7 to 10.5 core-minutes for four corners, more than ``tune`` and ``cp`` together cost before it, because each of its fourteen transients runs 520 ns of the extracted pump with a tight local error. ``tune``, ``cp``, ``cp_charge`` and ``calibrate`` now take about 29 to 36 core-minutes against the plan's 8 for ``tune``, ``cp``, ``droop`` and ``divider``. Cheaper forms were not tried: a shorter settling time than the 500 ns that the review's deck used, or one transient per voltage that carries the four pulses in turn. A whole ``signoff run`` took 35 core-minutes before ``calibrate`` and 45 with it, within the 112 that CI leaves it.
 
 The ``divider``, ``pfd`` and ``pfd_lock`` benches add about 100 core-minutes for four corners, twice what every earlier bench took together. ``pfd`` and ``pfd_lock`` simulate the whole PFD cell, 630 transistors and about 10,000 wire elements, and most of its devices belong to the lock detector's count, which switches on every reference edge. ``divider`` carries the extracted VCO in every run of its sweep, switched off after the first, because the deck of a bench can hold only one circuit. KLU, which the kit's start-up file leaves off, was taken for all three after it gave the same pulse widths as the default solver to 1 fs on one PFD case at slow_hot in a quarter of the time (97 s against 25 s). With these benches a whole ``signoff run`` no longer fits the 112 core-minutes that a 2-core CI machine would leave it. On the 8 cores of this machine it ends well inside the 60 minutes. Looser tolerances for the PFD's cases of 0.5 ns and more saved about 20 % but moved the gain at -10 ps at fast_hot from 1.03 to 1.15, so they were not kept. Cheaper forms not tried are a divider bench whose VCO runs in a bench of its own and fewer transfer cases at large errors.
+
+3. Whole loop
+=============
+
+The ``lock`` bench of the ``pll`` top, with the five blocks extracted with wire resistance and the controller's 42 kit cells, was measured at the four corners in design runs of its deck (``doc/datasheet.rst`` section 8.4), each on one core while 10 to 14 single-threaded runs shared the 8 cores of this machine. The table below gives the rate, the CPU time of the ngspice process over the simulated time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Method and largest step
+     - Simulated, us
+     - Core-seconds
+     - Core-minutes per us
+   * - tt
+     - trapezoidal, 15 ps, KLU
+     - 1.39
+     - 7012
+     - 84.1
+   * - slow_hot
+     - trapezoidal, 15 ps, KLU
+     - 1.54
+     - 7700
+     - 83.3
+   * - fast_cold
+     - trapezoidal, 15 ps, KLU
+     - 1.44
+     - 7528
+     - 87.1
+   * - fast_hot
+     - trapezoidal, 15 ps, KLU
+     - 1.44
+     - 7292
+     - 84.4
+   * - tt
+     - Gear, 40 ps, KLU, an earlier controller of 762 transistors
+     - 1.39 (locked at 1.370)
+     - 4722
+     - 56.6
+
+The review's rough loop of 632 transistors ran at 10 to 16 core-minutes per microsecond. The real top is five to eight times dearer. A 60 ns profile at tt (Gear, 20 ps, KLU, before the controller was added) took 195 s with every block extracted, 70 s without the PFD, 136 s with the PFD's schematic in place of its extraction and 50 s with the VCO, charge pump and filter alone, so the extracted PFD takes about two thirds of a run and its wire parasitics about half of that. Per time point the run spends about 60 % in loading the devices and 34 % in KLU's factorisation, with about four Newton iterations per point. The options bypass, maxord, trtol, reltol and abstol changed the rate by less than the spread between runs. The default solver ran more than four times slower than KLU.
+
+One corner of ``lock`` thus takes about two hours of one core, longer than a whole CI run, and the four corners about 500 core-minutes. The projection below gives every loop bench of the plan at the measured rate of 85 core-minutes per microsecond, against the 120 core-minutes of a 2-core CI machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Simulated per run
+     - Runs
+     - Core-minutes
+   * - ``lock``, four corners
+     - 1.4 to 1.55 us
+     - 4
+     - 500
+   * - ``sleep``, operating point and a short transient from the gated state
+     - 0.05 us
+     - 4
+     - 20
+   * - ``relock``, both divider restart phases (Q4), from the gated state to lock
+     - about 0.9 us (waking, acquisition and 64 detector periods)
+     - 8
+     - 610
+   * - ``spur``, locked from .ic
+     - 0.2 us
+     - 4
+     - 70
+   * - ``jitter``, tt, at half the step
+     - 0.5 us at twice the rate
+     - 1
+     - 85
+   * - opened filter resistor, to the ring stop
+     - 1.55 us
+     - 1
+     - 130
+   * - Total
+     -
+     -
+     - about 1,400
+
+The loop benches need about twelve times the whole CI budget. The plan's levers, a precharge count no longer than the filter needs (the filter settles in 325 ns at the slowest crossing, so 52 periods would save 80 ns a run), runs that stop at the first decided figure (built) and benches that start from .ic (relock, spur, jitter), are already in this projection or save under 10 %. The detector's 64 periods are set by the lock row's 0.1 %, and both relock phases by finding Q4. A cheaper PFD for simulation, for example a count with fewer cells or a layout with fewer wire pieces, could take up to half off, which still leaves about six times the budget.
+
+The loop rows are therefore judged in release runs outside CI (``signoff run signoff/pll.toml -D loops=all``, ``make lock``), as ``doc/plan_changes.rst`` section 4 states. On 8 cores such a run takes the whole CI's sign-off (about 125 core-minutes) plus the loop benches, about three hours of wall time once every loop bench has landed. CI runs the controller's digital tests and the lock bench's script and post step on a top of sources, at a cost of about one core-minute (``tests/test_lock.py``, with one extraction of the five blocks, and ``tests/test_pllctrl.py``). ``minutes`` of ``lock`` is 420, a run to the cap of 3.06 us at 100 core-minutes per microsecond with a third to spare.
+
+The first release run, ``make lock`` of 2026-12-24 under ``/usr/bin/time`` on 8 cores shared with other runs, took 2 h 48 min of wall time and 41,270 core-seconds of user time (688 core-minutes) for the whole sign-off with the four ``lock`` runs; each ``lock`` run took between 2 h 35 min and 2 h 47 min of wall time from its start to its waves.

@@ -190,7 +190,7 @@ The changes of section 2 were written into ``doc/plan_changes.rst`` and given, w
      - With resetb released at the end of the ramp, vctrl starts at 0 V, outside the lock bench's runaway window, so the run would stop at once.
      - low
      - The runaway window is armed when precharge ends.
-     - ``lock`` (step 6, not built yet).
+     - ``lock`` arms the window at the falling edge of ``pre``, in its script and its post step. ``tests/test_lock.py``: on the mock top vctrl at 0 V until precharge ends gives a lock, and vctrl leaving the window after it stops the run as a runaway. Every corner of the release run of ``doc/datasheet.rst`` section 8.4 started from 0 V and locked.
 
 4. Second review of the changes
 ===============================
@@ -361,3 +361,93 @@ The precharge section of ``doc/plan_changes.rst`` was changed in plan step 3: th
      - low
      - The switch gates were given a buffer of two small inverters. It slows the gate edge to 2.1 ns but does not remove the kick, which comes from the gate overlap charge: on the schematic at fast_hot, with the filter at 0.9 V, the middle node of the vctrl switch still peaks at 1.94 V. No fix is chosen yet. The device sees that voltage only while it turns on, for well under a nanosecond per precharge.
      - A one-off run of the schematic (gate edge 2.1 ns, peak 1.94 V). Open in ``signoff/pending``.
+
+7. Review of the pll top and its lock bench
+===========================================
+
+Plan step 6 built the ``pll`` top, the first states of its controller and the ``lock`` bench, and added sections 1.4 and 4 to ``doc/plan_changes.rst``: the loop rows are judged outside CI because one corner of ``lock`` takes longer than a whole CI run. The changed plan, the specification and the new code were given to a fresh review. It worked event sequences through the controller in Icarus Verilog (its own testbench, and the controller beside a behavioural PFD), read the waves of two whole-loop runs at tt with Gear at 40 ps, and ran the tests that need no ngspice. It ran no ngspice. Its findings (L1 to L15) are listed below with the fix taken. Its cases that closed without a fault were the release at the end of the ramp and one period later, resetb pulses of one period and of 2 ns while locked, ld deasserting in locked and ld rising in the restart period, ld's hold time against the controller's clock, a runaway before precharge ends, a lock and a runaway in one 50 ns pause, a 2 MHz ring, a false runaway of a healthy loop, the failing figure of every outcome other than lock, the count of 512 output edges, the first comparison after precharge, the netlists, and the unread wake, resynch and sleep.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The ring check read vctrl itself, which carries about 45 mV of ripple at the VCO's and the reference's frequencies in a settled loop (44.9 mV over 1.00 to 1.38 us at tt), so a healthy loop that locks after the check is armed could be stopped as ringing.
+     - high
+     - The ring is judged through an ideal probe of the bench, a buffer and two 3 ns poles, in the script and in the post step alike.
+     - ``tests/test_lock.py``: 60 mV of 1.2 GHz ripple on the mock top ends as a lock with under 5 mV through the probe, and a 100 mV, 3 MHz ring still stops the run. No run of the pll top reached a whole ring window before it locked, so the check was not judged on transistors; over the acquisition before lock the release run of ``doc/datasheet.rst`` section 8.4 read 1 to 5 mV through the probe against 52 to 69 mV on vctrl.
+   * - L2
+     - The waves are written only at the end, and the first bench time limit (240 minutes) was below a run to the cap (3.06 us at 80 to 100 core-minutes per microsecond), so a run to the cap would end in a time-out with no figure.
+     - high
+     - ``minutes`` of ``lock`` is 420. Writing the waves at every pause was not taken, because it multiplies the output written.
+     - ``signoff/loops_all.toml``. A run that is stopped from outside still leaves no waves, which is listed in ``doc/datasheet.rst`` section 8.5.
+   * - L3
+     - With ``lock`` left out of ``signoff/pll.toml``, the project's own configuration could never pass ``lock_time``, and the opened-resistor fault had no configuration to run in.
+     - high
+     - ``signoff/pll.toml`` includes ``signoff/loops_$loops.toml``: ``loops_none.toml`` in CI and ``loops_all.toml``, with ``lock`` and the row ``lock_phase_offset``, in a release run (``signoff run signoff/pll.toml -D loops=all``, ``make lock``). The opened-resistor fault will be an entry of ``loops_all.toml`` (plan step 12).
+     - ``make lock``. ``kaitune:fault:open_filter_r`` stays in ``signoff/pending``.
+   * - L4
+     - The one-period restart of the detector reset the PFD's phase flip-flops too and was released just after a rising reference edge, so a divider edge lagging by 0.5 ns or more set dn alone until the next reference edge: dn pulses of 5.7 to 6.2 ns in the review's model, a kick of about 0.3 V on vctrl and a cycle slip.
+     - medium
+     - The restart is held from one falling reference edge to the next, half a period away from both edges.
+     - ``tests/test_pllctrl.py``: beside a model of the phase detector, every pulse after a restart is the error plus the reset path for errors of -3 ns to +3 ns, and a copy patched to release on the rising edge (``tests/faults/pllctrl_edge_restart.patch``) gives pulses of over 5 ns.
+   * - L5
+     - The output's mean frequency over the 64 detector periods is bounded to 0.1008 % by the window itself, so that test could only catch a detector fault, and a loop ringing at 8 MHz with 40 ps of phase would pass.
+     - medium
+     - The output is judged on each of the last 16 divider periods before lock, within 0.1 %. The mean over 64 periods is printed beside it.
+     - ``tests/test_lock.py`` (a period 0.11 % off fails, 0.09 % passes, the worst of unequal periods in both orders).
+   * - L6
+     - No test checked that the script stops early; a script that never paused would pass every mock test and run each corner to the cap.
+     - medium
+     - ``simulated_us`` is printed, and the mock tests bound it to the decision plus one pause.
+     - ``tests/test_lock.py`` for lock, runaway and ring.
+   * - L7
+     - At slow_hot (1.08 V) the charge pump cannot drive vctrl to the runaway ceiling of 1.05 V, so an upward runaway there runs to the cap.
+     - medium
+     - None: the window is the plan's, and a runaway that stalls still fails at the cap, at the cost of a run to 3.06 us.
+     - Open, listed in ``doc/datasheet.rst`` section 8.5.
+   * - L8
+     - No row bounds the loop's static phase error against the detector's narrow dn window (52.5 ps at fast_cold); at tt the divider edge led by 26 ps at lock in a Gear run.
+     - medium
+     - The bench prints the divider edge less the reference edge over the last 20 periods, and the row ``lock_phase_offset`` holds its worst to 40 ps in release runs.
+     - ``signoff/loops_all.toml``, ``make lock``.
+   * - L9
+     - The Gear runs at tt that seemed not to lock by 1.4 us had locked at 1.370 us and 1.377 us; the phase error decays with about 130 ns after vctrl has settled.
+     - low
+     - None needed. The bench prints the time of the first period inside the window.
+     - ``doc/datasheet.rst`` section 8.4.
+   * - L10
+     - lock rose to 0.42 V during the 10 ns ramp before the reset took hold; a crossing of the threshold there would stop the run as a lock.
+     - low
+     - lock is looked for only after resetb is released, in the script and the post step.
+     - ``tests/test_lock.py`` (a 0.7 V glitch during the ramp).
+   * - L11
+     - Counted in edges from the release, precharge lasts 63 to 64 periods (420 ns to 427 ns) and dis 7 to 8 periods, while the rows allowed 426 ns and ``lpf_down`` held dis for 53 ns.
+     - low
+     - ``lpf_precharge`` and ``lpf_precharge_down`` at most 420 ns, and ``lpf_down`` holds dis for 46.7 ns.
+     - The ``lpf`` rows in CI.
+   * - L12
+     - dis is high through the whole reset state, which the plan does not state; the mid-rail divider draws its 0.3 mA throughout a long reset.
+     - low
+     - Stated in ``doc/datasheet.rst`` section 8.2.
+     - Text only.
+   * - L13
+     - The gated domain is tied to vdd and vdd_logic has no load, so a sleep bench on this top would read almost nothing on vdd_logic.
+     - low
+     - None in this step: the issue that built the top asks for the tie to vdd, and the power cell replaces it with the headers (plan step 8) before any sleep bench.
+     - ``tests/test_pll.py`` holds the tie; the power cell's issue changes it.
+   * - L14
+     - The controller's comment said that no output can glitch, but an asynchronous reset that clears acq and the restart's hold together can leave a pulse on the PFD's reset as short as their skew.
+     - low
+     - Comment corrected; the reset that follows makes the pulse harmless.
+     - Text only.
+   * - L15
+     - Stale references: budget without the lock runs, a step figure that matched no run, a datasheet section that did not exist, the lock time per corner, and pending rows that still called the top and the S4 controller unbuilt.
+     - low
+     - Corrected.
+     - This change.

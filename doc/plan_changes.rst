@@ -2,7 +2,7 @@
 kaitune changes to the plan
 ===========================
 
-The plan of the power-gated PLL is kept outside this repository. The rules below change it where a second review found cases that the plan got wrong (cases S1 to S5 of the design review table), as amended by three reviews of these changes (P1 to P9, Q1 to Q9 and T1 to T9). They are the description that the ``power`` cell, the ``lpf`` precharge and the ``relock`` and ``lock`` benches are built to. Every other part of the plan stands as written.
+The plan of the power-gated PLL is kept outside this repository. The rules below change it where a second review found cases that the plan got wrong (cases S1 to S5 of the design review table), as amended by three reviews of these changes (P1 to P9, Q1 to Q9 and T1 to T9). They are the description that the ``power`` cell, the ``lpf`` precharge and the ``relock`` and ``lock`` benches are built to. Section 4 and section 1.4 were added when the ``pll`` top and its ``lock`` bench were built (plan step 6). Every other part of the plan stands as written.
 
 1. Controller
 =============
@@ -79,6 +79,11 @@ The states are listed below in the order in which they are normally passed.
 
 A reference lost in sleep stalls the controller and sets the trip flag, so the controller wakes and relocks on the first reference edge after the reference returns.
 
+1.4 First states in the top
+---------------------------
+
+Until the power cell arrives, the top holds a controller with the states reset, precharge, acquire and locked alone (``kaitune/logic/pllctrl.v``). The PFD has one reset input, which clears its phase flip-flops, its window flags and the detector's count together. The one-period restart of the detector on a return from locked to acquire therefore also skips one phase comparison, which moves vctrl by nothing. resetb is released into the reference domain through two flip-flops, and those two edges are part of the precharge count of 64.
+
 2. Precharge
 ============
 
@@ -94,7 +99,7 @@ The precharge count is set from the ``lpf_pre`` and ``lpf_down`` transients of t
 
 The lock budget becomes 0.2 us for supply and bias, at most 0.43 us of precharge after release, at most 0.8 us of acquisition and 0.43 us for the lock detector, 1.86 us against the 3 us row.
 
-``lock`` runs with a supply ramp of 10 ns, and resetb is released at the end of the ramp, so a short ramp is the case judged. Its runaway window (vctrl within 0.15 V to 1.05 V) is armed when precharge ends. The run also stops, as no lock, once vctrl swings by more than 75 mV peak to peak over 0.3 us after the first 0.8 us, because a loop with an opened filter resistor rings without damping inside the window until the 3.05 us cap. In the third review's loop model healthy loops swung by at most 49 mV there and opened ones by at least 100 mV.
+``lock`` runs with a supply ramp of 10 ns, and resetb is released at the end of the ramp, so a short ramp is the case judged. Its runaway window (vctrl within 0.15 V to 1.05 V) is armed when precharge ends. The run also stops, as no lock, once vctrl swings by more than 75 mV peak to peak over 0.3 us after the first 0.8 us of acquisition, counted from the end of precharge, because a loop with an opened filter resistor rings without damping inside the window until the 3.05 us cap. In the third review's loop model healthy loops swung by at most 49 mV there and opened ones by at least 100 mV.
 
 3. Loop benches
 ===============
@@ -108,3 +113,12 @@ Benches that start in sleep from ``.ic`` set the sleep timer's count, the captur
 ``sleep.logic_ua`` comes from the operating point of the gated state. ``sleep.pll_ma`` needs the output clock running, so it comes from a short transient started from the gated state.
 
 The long form of ``sleep``, run once outside CI, uses a netlist of the ``power`` cell generated with the sleep timer disabled, because the figure it checks is the settled gated current and the timer would wake the loop at 6.83 us.
+
+4. Whole-loop benches and CI
+============================
+
+The plan budgets 26 core-minutes for ``lock`` at four corners and about 70 for every loop bench together. The ``lock`` bench on the ``pll`` top with the extracted blocks runs at about 80 core-minutes per simulated microsecond with the trapezoidal rule, a largest step of 15 ps and KLU, and one corner from power-up to lock simulates about 1.3 us (``doc/budget.rst`` gives the runs). One corner of ``lock`` therefore takes longer than the 60 minutes of a whole CI run, and the four corners take about four times the 120 core-minutes of a 2-core CI machine. Of one run's cost the extracted PFD takes about two thirds, the VCO, charge pump and filter a quarter, and the divider and the controller the rest.
+
+The loop rows (``lock_time`` now, and ``sleep_current``, ``sleep_logic_current``, ``relock_time``, ``ref_spur`` and ``period_jitter`` when their benches land) are therefore judged by ``signoff run`` on a scratch configuration outside CI (``make lock``), and stand in ``signoff/pending`` in CI with the figures of the last such run. CI holds, for each loop bench, the digital test of the logic it relies on and a test of its control script and post step on a top made of sources, so that every decision the script takes (lock, runaway, ring, cap, a lock with the output off) is exercised at every push. A loop row is signed off by a run of ``make lock`` (and its successors) at a release, never by CI alone.
+
+A whole-loop transient must resolve the ring's frequency, which sets vctrl at lock. On the extracted VCO alone the frequency read 0.20 % low at 15 ps and 0.08 % low at 10 ps against 5 ps with the trapezoidal rule, and 0.97 % low at 20 ps and 2.1 % low at 40 ps against 5 ps with Gear, so Gear at the plan's 20 to 30 ps would shift vctrl at lock by about 17 to 30 mV (``doc/datasheet.rst`` section 8.3). Loop benches use the trapezoidal rule at 15 ps.

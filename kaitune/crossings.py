@@ -74,7 +74,11 @@ def write(folder, config_path=CONFIG):
     """Write folder/pll.toml and return its path; a bench or file missing is an error."""
     config_path = Path(config_path)
     config = tomllib.loads(config_path.read_text())
-    limits_path = config_path.parent.parent / config["include"]
+    includes = config["include"] if isinstance(config["include"], list) else [config["include"]]
+    limits = [path for path in includes if path.endswith(".limits.toml")]
+    if len(limits) != 1:
+        raise ValueError(f"{config_path.name} includes {len(limits)} limits files, not one")
+    limits_path = config_path.parent.parent / limits[0]
     limits = tomllib.loads(limits_path.read_text())
     benches = {bench["name"]: bench for bench in config.get("bench", [])}
     missing = [name for name in BENCHES if name not in benches]

@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from kaitune import cells, checks, netlist, records
+from kaitune.cells import pll
 
 ROOT = Path(__file__).resolve().parent.parent
 IDEAL = re.compile(r"^[rclviefghb]\w*\s", re.IGNORECASE)
@@ -18,10 +19,22 @@ def test_committed_netlist_is_generated(cell):
     assert (ROOT / "netlist" / f"{cell}.spice").read_text() == cells.netlist_text(cell)
 
 
+def with_blocks(cell):
+    """The cell's netlist text, and for the top also those of the blocks it holds by name."""
+    names = [cell] + (list(pll.BLOCKS) if cell == "pll" else [])
+    return "\n".join((ROOT / "netlist" / f"{name}.spice").read_text() for name in names)
+
+
+def merged_record(cell):
+    record = dict(records.load(cell))
+    for name in pll.BLOCKS if cell == "pll" else []:
+        record.update(records.load(name))
+    return record
+
+
 @pytest.mark.parametrize("cell", cells.CELLS)
 def test_netlist_holds_kit_devices_only(cell):
-    text = (ROOT / "netlist" / f"{cell}.spice").read_text()
-    parsed = netlist.read(text)
+    parsed = netlist.read(with_blocks(cell))
     for subcircuit in parsed.values():
         assert not [card for card in subcircuit.cards if IDEAL.match(card)], subcircuit.name
         for instance in subcircuit.instances:
@@ -32,8 +45,8 @@ def test_netlist_holds_kit_devices_only(cell):
 
 @pytest.mark.parametrize("cell", cells.CELLS)
 def test_record_sizes_reach_the_netlist(cell):
-    parsed = netlist.read((ROOT / "netlist" / f"{cell}.spice").read_text())
-    record = records.load(cell)
+    parsed = netlist.read(with_blocks(cell))
+    record = merged_record(cell)
     for device in netlist.flatten(parsed, cell):
         if device.cell.startswith(netlist.KIT_CELLS):
             continue

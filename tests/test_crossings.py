@@ -28,7 +28,7 @@ def test_written_configuration(tmp_path):
     rows = {row["name"] for row in config["spec"]}
     assert {"tuning_cover", "cp_mismatch", "cp_charge_mismatch", "lpf_precharge"} <= rows
     assert "cp_mismatch_mc" not in rows and "vco_high_band_cold" not in rows
-    assert all(cell["parasitics"] == "rc" for cell in config["cell"])
+    assert all(cell["parasitics"] == "rc" for cell in config["cell"] if cell.get("layout") != "")
 
 
 def test_signoff_reads_it(tmp_path):
@@ -49,3 +49,11 @@ def test_missing_bench_fails(tmp_path):
 def test_refuses_to_write_under_signoff():
     assert crossings.main([str(ROOT / "signoff" / "crossings")]) == 2
     assert not (ROOT / "signoff" / "crossings").exists()
+
+
+def test_configuration_without_one_limits_file_fails(tmp_path):
+    config = (ROOT / "signoff" / "pll.toml").read_text().replace('"signoff/pll.limits.toml", ', "")
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "pll.toml").write_text(config)
+    with pytest.raises(ValueError, match="0 limits files"):
+        crossings.write(tmp_path / "out", tmp_path / "signoff" / "pll.toml")

@@ -10,7 +10,7 @@ from kaitune import records
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 NETLISTS = ROOT / "netlist"
-CELLS = ("vco", "cp", "lpf", "divider", "pfd")
+CELLS = ("vco", "cp", "lpf", "divider", "pfd", "pll")
 
 
 def netlist_text(cell):

@@ -55,7 +55,7 @@ def cell(name):
 
 def logic_module(name, ports_of_cell, instances):
     """A module of kit cells from (instance, cell, {cell port: net}) rows; a cell may also be an
-    Hdl21 module of the project's own. Every port of each cell must be given, VDD and VSS
+    Hdl21 module of the project's own, or an external module that names another cell. Every port of each cell must be given, VDD and VSS
     included, so no pin is left open by omission."""
     module = h.Module(name=name)
     signals = {port: module.add(h.Port(name=port)) for port in ports_of_cell}
@@ -68,6 +68,9 @@ def logic_module(name, ports_of_cell, instances):
     for instance, cell_name, connections in instances:
         if isinstance(cell_name, h.Module):
             external, expected, cell_name = cell_name, set(cell_name.ports), cell_name.name
+        elif isinstance(cell_name, h.ExternalModule):
+            external, expected = cell_name, {port.name for port in cell_name.port_list}
+            cell_name = cell_name.name
         else:
             external, expected = cell(cell_name), set(ports()[cell_name])
         if set(connections) != expected:

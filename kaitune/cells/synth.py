@@ -23,10 +23,11 @@ def liberty():
     return Path(root) / "ihp-sg13g2" / "libs.ref" / LIBRARY / "lib" / f"{LIBRARY}_typ_1p20V_25C.lib"
 
 
-def script(source, top, lib, output="write_json netlist.json"):
+def script(source, top, lib, output="write_json netlist.json", parameters=None):
     """The yosys commands: flops with an active-low reset only, then gates, then tie cells."""
     return "; ".join([
         f"read_verilog {source}",
+        *[f"chparam -set {name} {int(value)} {top}" for name, value in (parameters or {}).items()],
         f"synth -top {top} -flatten",
         "dfflegalize -cell $_DFF_PN0_ 01",
         f"dfflibmap -liberty {lib}",
@@ -38,8 +39,9 @@ def script(source, top, lib, output="write_json netlist.json"):
     ])
 
 
-def synthesize(source, top, verilog=False):
-    """yosys's JSON netlist of module top in the Verilog file source, or its gate-level Verilog."""
+def synthesize(source, top, verilog=False, parameters=None):
+    """yosys's JSON netlist of module top in the Verilog file source, or its gate-level Verilog,
+    with the integer parameters given."""
     if shutil.which("yosys") is None:
         raise FileNotFoundError("yosys is not on PATH")
     lib = liberty()
@@ -48,7 +50,7 @@ def synthesize(source, top, verilog=False):
     with tempfile.TemporaryDirectory(dir="/tmp") as folder:
         # abc hangs where TMPDIR is long, so it gets a short one
         output = "write_verilog -noattr netlist.v" if verilog else "write_json netlist.json"
-        result = subprocess.run(["yosys", "-q", "-p", script(Path(source).resolve(), top, lib, output)], cwd=folder,
+        result = subprocess.run(["yosys", "-q", "-p", script(Path(source).resolve(), top, lib, output, parameters)], cwd=folder,
                                 capture_output=True, text=True, env=dict(os.environ, TMPDIR="/tmp"), timeout=600)
         if result.returncode != 0:
             raise RuntimeError(f"yosys failed on {source}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
@@ -97,6 +99,6 @@ def instances(netlist, top, prefix, ports, supply):
     return rows
 
 
-def mapped(name, top, prefix, ports, supply):
+def mapped(name, top, prefix, ports, supply, parameters=None):
     """Rows of module top of kaitune/logic/NAME.v."""
-    return instances(synthesize(LOGIC / f"{name}.v", top), top, prefix, ports, supply)
+    return instances(synthesize(LOGIC / f"{name}.v", top, parameters=parameters), top, prefix, ports, supply)

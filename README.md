@@ -2,7 +2,7 @@
 
 kaitune is a Python sizing tool for charge-pump PLLs on the IHP SG13G2 1.2 V CMOS process. It sizes the loop, generates every netlist with Hdl21 and every layout with klayout.db on the kit's SG13_dev PCells, and characterises the result in batch ngspice at every corner of the specification. The figures it scores are the ones that decide a clock PLL: KVCO in transient, charge-pump up/down mismatch over the control range, and leakage on the filter node while half of the loop sleeps.
 
-The tool is proved on one design, the power-gated 1.2 GHz loop after "Power Efficient, Low Noise 2-5 GHz Phase Locked Loop". The blocks built so far are the VCO, the charge pump, the loop filter with its precharge, the divide-by-8 and the PFD with its lock detector, each with its layout. `kaitune size` turns the loop target into the filter's sizing record and scores the loop at every corner and band. `doc/datasheet.rst` gives the blocks' figures, `doc/loop_model.rst` the loop model and the sizing, and `signoff/pending` lists what is not built yet.
+The tool is proved on one design, the power-gated 1.2 GHz loop after "Power Efficient, Low Noise 2-5 GHz Phase Locked Loop". The blocks built so far are the VCO, the charge pump, the loop filter with its precharge, the divide-by-8 and the PFD with its lock detector, each with its layout, and the `pll` top that holds them with the first states of its controller (schematic only). `kaitune size` turns the loop target into the filter's sizing record and scores the loop at every corner and band. `doc/datasheet.rst` gives the blocks' figures, `doc/loop_model.rst` the loop model and the sizing, and `signoff/pending` lists what is not built yet.
 
 ## 1. Set-up and use
 
@@ -13,17 +13,17 @@ Two commands do all set-up on a fresh machine with the kit in `$PDK_ROOT` (defau
 | `make run`  | creates the venv in `.venv`, sizes the default target (`kaitune size`), builds the netlists and layouts, runs the short benches at tt and prints the figures |
 | `make test` | creates the venv if needed and runs the tests with pytest                                   |
 
-Other targets are `make netlists`, `make layouts` (GDS into `build/gds`, never committed), `make views` (both, whatever is on disk), `make layout-checks` (common centroid, dummies and guard ring of the charge pump's mirrors), `make lock-window` (outside CI: the lock detector's window per corner on the extracted PFD) and `make signoff`. `.venv/bin/python -m kaitune run --netlist build/signoff/pll/netlists/vco.spice` repeats the VCO benches on the extracted netlist that a sign-off run leaves.
+Other targets are `make netlists`, `make layouts` (GDS into `build/gds`, never committed), `make views` (both, whatever is on disk), `make layout-checks` (common centroid, dummies and guard ring of the charge pump's mirrors), `make lock` (outside CI: the whole sign-off with the loop benches, `signoff run signoff/pll.toml -D loops=all`, about three hours on 8 cores), `make lock-window` (outside CI: the lock detector's window per corner on the extracted PFD) and `make signoff`. `.venv/bin/python -m kaitune run --netlist build/signoff/pll/netlists/vco.spice` repeats the VCO benches on the extracted netlist that a sign-off run leaves.
 
 `kaitune size` prints the loop values, the phase margin and bandwidth over every corner and band with the corner of each worst case, the model's lock time per corner and first-order VCO ring currents, and writes `kaitune/records/lpf.toml`. It also compares its first-order KVCO at each corner's calibrated point and its Icp with the calibrate and cp benches on the extracted cells, and prints the loop at those measured values. `kaitune calibrate` picks, per corner, the band code whose 1.2 GHz point lies nearest vctrl = 0.6 V, by transient runs on the schematic or on an extracted netlist (`--netlist`), and prints the band, vctrl, local KVCO and supply current; `--write` writes `kaitune/records/calibration.toml`. `make crossings`, outside CI, runs the shortest bench of every laid-out cell at the crossings of the specification's ranges. The device tables that it reads are committed in `kaitune/tables/`, each naming its generator; `.venv/bin/python -m kaitune.devices` rebuilds them in about 8 s of one core, and a test compares them with a fresh sweep.
 
-The venv holds hdl21, ihp-hdl21, numpy, scipy, optuna, pytest and the klayout module (for the layout checker) at the versions pinned in `requirements.txt` and `requirements-lock.txt`. The lock detector's count is written in Verilog (`kaitune/logic/lockdet.v`) and mapped to the kit's standard cells by yosys when the PFD's netlist is built; its tests simulate the Verilog and the mapped gates in Icarus Verilog. Both tools are expected on PATH. Every ngspice run has its own folder under `build/runs`, one thread and a fixed seed, and a failed run, an ngspice error or a missing measure is an error.
+The venv holds hdl21, ihp-hdl21, numpy, scipy, optuna, pytest and the klayout module (for the layout checker) at the versions pinned in `requirements.txt` and `requirements-lock.txt`. The lock detector's count and the top's controller are written in Verilog (`kaitune/logic/lockdet.v`, `kaitune/logic/pllctrl.v`) and mapped to the kit's standard cells by yosys when the netlists are built; their tests simulate the Verilog and the mapped gates in Icarus Verilog. Both tools are expected on PATH. Every ngspice run has its own folder under `build/runs`, one thread and a fixed seed, and a failed run, an ngspice error or a missing measure is an error.
 
 ## 2. Sign-off
 
 The project needs the `signoff` command, which is installed on the machine and is not part of this repository. `signoff run signoff/pll.toml` runs DRC, LVS and extraction on every cell and every bench of the specification on the extracted netlists at all four corners. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason.
 
-The specification is `signoff/pll.limits.toml`, an unchanged copy of the locked file. `signoff/pll.toml` includes it and holds the cells, benches and faults.
+The specification is `signoff/pll.limits.toml`, an unchanged copy of the locked file. `signoff/pll.toml` includes it and holds the cells, benches and faults. The loop benches of the `pll` top (`lock` so far) cost about 85 core-minutes per simulated microsecond, more than the whole CI run, so `signoff/pll.toml` takes them from `signoff/loops_$loops.toml`: CI includes the empty `signoff/loops_none.toml`, and their rows stand in `signoff/pending` with the figures of the last release run, while a release run (`make lock`) includes `signoff/loops_all.toml` and judges them (`doc/budget.rst` section 3).
 
 ## 3. Repository
 
