@@ -15,7 +15,7 @@ ROW_CELLS := divider pfd
 NETLISTS  := $(CELLS:%=netlist/%.spice)
 LAYOUTS   := $(DRAWN:%=build/gds/%.gds)
 
-.PHONY: run test venv netlists layouts views layout-checks signoff crossings lock lock-window clean
+.PHONY: run test venv netlists layouts views layout-checks signoff crossings lock loopstep lock-window clean
 
 # ------------------------------------------------------------------------------
 # Main targets
@@ -44,6 +44,15 @@ crossings: netlists layouts | venv
 # takes longer than the whole CI run.
 lock: netlists layouts | venv
 	signoff run signoff/pll.toml -D loops=all -v
+
+# Outside CI: the locked loop's answer to a reference phase step at tt and slow_hot, about
+# 2.5 hours of one core each (kaitune/loopstep.py); python3 -m kaitune.proof --write reads it
+loopstep: netlists layouts | venv
+	signoff extract signoff/pll.toml vco cp lpf divider pfd --out build/loopstep/log --to build/loopstep/net
+	pids=""; for corner in tt slow_hot; do \
+	  $(PY) -m kaitune.loopstep $$corner --out build/loopstep/$$corner --blocks build/loopstep/net & \
+	  pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; exit $$status
 
 # Outside CI: the lock detector's window per corner, from a ramp of the phase error on the
 # extracted pfd (kaitune/pfd_lock.py --window), one corner a process.

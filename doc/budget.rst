@@ -220,4 +220,6 @@ The loop benches need about twelve times the whole CI budget. The plan's levers,
 
 The loop rows are therefore judged in release runs outside CI (``signoff run signoff/pll.toml -D loops=all``, ``make lock``), as ``doc/plan_changes.rst`` section 4 states. On 8 cores such a run takes the whole CI's sign-off (about 125 core-minutes) plus the loop benches, about three hours of wall time once every loop bench has landed. CI runs the controller's digital tests and the lock bench's script and post step on a top of sources, at a cost of about one core-minute (``tests/test_lock.py``, with one extraction of the five blocks, and ``tests/test_pllctrl.py``). ``minutes`` of ``lock`` is 420, a run to the cap of 3.06 us at 100 core-minutes per microsecond with a third to spare.
 
+The loop model's proof against the ``pll`` top runs in CI from ``kaitune/records/loop_proof.toml``: ``tests/test_model_proof.py``, ``tests/test_proof.py`` and ``tests/test_loopstep.py`` together took 4.0 s of wall time and 8.4 core-seconds on this machine, the acquisition model at four corners and the fit included. The runs behind the record stay outside CI. Each run of the loop step bench (``make loopstep``) simulates 1.68 us at tt and 1.85 us at slow_hot, and both had taken more than three hours of one core when this was written, so at least 107 core-minutes per simulated microsecond at tt against 85 for ``lock``. The stepped reference is made of two pulse sources and a switch, which doubles the reference's breakpoints; whether that is the cause was not measured.
+
 The first release run, ``make lock`` of 2026-12-24 under ``/usr/bin/time`` on 8 cores shared with other runs, took 2 h 48 min of wall time and 41,270 core-seconds of user time (688 core-minutes) for the whole sign-off with the four ``lock`` runs; each ``lock`` run took between 2 h 35 min and 2 h 47 min of wall time from its start to its waves.

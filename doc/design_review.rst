@@ -385,7 +385,7 @@ Plan step 6 built the ``pll`` top, the first states of its controller and the ``
      - The waves are written only at the end, and the first bench time limit (240 minutes) was below a run to the cap (3.06 us at 80 to 100 core-minutes per microsecond), so a run to the cap would end in a time-out with no figure.
      - high
      - ``minutes`` of ``lock`` is 420. Writing the waves at every pause was not taken, because it multiplies the output written.
-     - ``signoff/loops_all.toml``. A run that is stopped from outside still leaves no waves, which is listed in ``doc/datasheet.rst`` section 8.5.
+     - ``signoff/loops_all.toml``. A run that is stopped from outside still leaves no waves, which is listed in ``doc/datasheet.rst`` section 8.6.
    * - L3
      - With ``lock`` left out of ``signoff/pll.toml``, the project's own configuration could never pass ``lock_time``, and the opened-resistor fault had no configuration to run in.
      - high
@@ -410,7 +410,7 @@ Plan step 6 built the ``pll`` top, the first states of its controller and the ``
      - At slow_hot (1.08 V) the charge pump cannot drive vctrl to the runaway ceiling of 1.05 V, so an upward runaway there runs to the cap.
      - medium
      - None: the window is the plan's, and a runaway that stalls still fails at the cap, at the cost of a run to 3.06 us.
-     - Open, listed in ``doc/datasheet.rst`` section 8.5.
+     - Open, listed in ``doc/datasheet.rst`` section 8.6.
    * - L8
      - No row bounds the loop's static phase error against the detector's narrow dn window (52.5 ps at fast_cold); at tt the divider edge led by 26 ps at lock in a Gear run.
      - medium

@@ -115,7 +115,7 @@ At the plan's values the same scoring gave 59.3 degrees at least on the measured
 3. Acquisition model and lock time
 ==================================
 
-``acquire.run`` steps the loop from the end of precharge, reference period by reference period, with 16 sub-steps a period and every PFD and divider edge placed inside its sub-step. The filter is integrated exactly for a constant current over each piece: the total charge C1 v1 + C2 vctrl grows with the current, and the voltage across R relaxes with the time constant tau_p towards I tau_p / C2. The VCO phase is integrated with Simpson's rule from the instantaneous vctrl, and the divider edge is found by Newton steps on that integral. The PFD is tri-state with a reset delay of 150 ps, up and dn currents are callables of vctrl that fall to zero within 0.1 V of the rails, and the VCO is a callable of vctrl. The lock detector counts consecutive periods whose phase error lies within a window of 50 ps. The window is provisional until the PFD is designed. A run stops at lock, at a count of periods, or when vctrl leaves 0.15 V to 1.05 V.
+``acquire.run`` steps the loop from the end of precharge, reference period by reference period, with 16 sub-steps a period and every PFD and divider edge placed inside its sub-step. The filter is integrated exactly for a constant current over each piece: the total charge C1 v1 + C2 vctrl grows with the current, and the voltage across R relaxes with the time constant tau_p towards I tau_p / C2. The VCO phase is integrated with Simpson's rule from the instantaneous vctrl, and the divider edge is found by Newton steps on that integral. The PFD is tri-state with a reset delay of 150 ps, up and dn currents are callables of vctrl that fall to zero within 0.1 V of the rails, and the VCO is a callable of vctrl. The lock detector counts consecutive periods whose phase error lies within a window, 50 ps on either side by default or a pair of limits for the dn and up sides, because the PFD's detector is asymmetric. A run stops at lock, at a count of periods, or when vctrl leaves 0.15 V to 1.05 V.
 
 For the lock time, ``kaitune size`` starts every corner from both filter nodes at vdd/2, the precharge's mid rail, with the band that calibration would pick (1.2 GHz nearest vctrl = 0.6 V on the measured bands), that band's secant KVCO, and Iup and Idn of the extracted charge pump at 0.3 V, 0.6 V and 0.9 V. The divider is started in step with the reference and half a period late, and the longer time is kept. The time counts from the end of the supply ramp: the precharge count of 64 reference periods (427 ns), then acquisition and the detector's 64 periods. The bias settles within the count, so no further time is added. The table gives the figures printed by ``kaitune size`` at the commit that added the ``cp_charge`` bench.
 
@@ -143,7 +143,7 @@ For the lock time, ``kaitune size`` starts every corner from both filter nodes a
      - 0.790
      - 1.447 us
 
-Every corner stays within the plan's budget of 1.86 us and the row's 3.0 us. The model's lock time has not yet been compared with a transistor-level lock run, because the ``pll`` top does not exist yet.
+Every corner stays within the plan's budget of 1.86 us and the row's 3.0 us. Section 5.2 compares the acquisition model with the lock bench of the ``pll`` top.
 
 4. Device tables
 ================
@@ -260,10 +260,90 @@ Icp agrees within 5 % at every corner. The KVCO agrees within 5 % in band 1 at t
 
 With the measured local KVCO and Icp of each corner and that corner's passives, the loop keeps 66.45 to 66.50 degrees of phase margin, least at slow_hot, and its unity gain ranges from 3.09 MHz (slow_hot) to 5.01 MHz (fast_cold), against 4 MHz at the design point.
 
+5.2 Bandwidth and lock time against the pll top
+-----------------------------------------------
+
+Both are compared on the ``pll`` top with the blocks extracted with wire resistance. ``python3 -m kaitune.proof`` evaluates the model's side with each corner's calibrated KVCO, the extracted charge pump's Icp at the calibrated vctrl and the extracted filter's R, C1 and C2 from the ``lpf`` rows of the same release run. It reads ngspice's side from ``kaitune/records/loop_proof.toml``, which ``python3 -m kaitune.proof --write`` generates from the release run ``make lock`` of 2026-12-24 (``doc/datasheet.rst`` section 8.4) and from the loop step runs below. ``tests/test_model_proof.py`` repeats both comparisons in CI from the record.
+
+The bandwidth is measured by the loop step bench (``kaitune.loopstep``, ``make loopstep``, ``doc/datasheet.rst`` section 8.5), which advances the reference by 100 ps about 0.8 us after precharge and reads the divider edge less the reference edge at every reference edge. Its post step fits the error's decay with the model's loop, the extracted C1 and C2 held, Icp KVCO and R free, and the acquisition's tail as an offset and a decay at the fitted loop's slowest pole, and reads the fitted loop's unity gain and phase margin. As a second reading, vctrl's area through the bench's probe over the answer must be N fref / KVCO times the phase gained. The test of the fit on the model's own answer recovers a gain and a resistor scaled by 1.3 and 0.8, in both orders, within 0.01 %, and ``tests/test_loopstep.py`` compares the model's error response with ``scipy.signal.step`` of 1 / (1 + G) within 0.05 ps.
+
+The two runs of the bench, at tt and slow_hot on the blocks extracted for the release run, were started at 15:11 on 2026-12-24 and had not ended at 18:15, after three hours of one core each, against about 2.5 hours estimated from the lock bench's rate. The record therefore holds no step yet, the bandwidth is not compared, and ``kaitune:test:model_proof`` in ``signoff/pending`` says so. With the measured KVCO and Icp and the extracted filter, the model's loop crosses unity at 3.888 MHz with 66.5 degrees of phase margin at tt and at 3.132 MHz with 66.6 degrees at slow_hot. Its slowest closed-loop pole, at 139 ns at tt and 170 ns at slow_hot, matches the decay of the lock bench's phase error after acquisition in the release run, 143 ns at tt and about 173 ns at slow_hot, read from the error sequence at intervals of 20 reference periods. That is one of the loop's three poles, so it stands in for the bandwidth only as a check that the model's loop gain and zero are not off by a factor of 2.
+
+The lock time is compared with ``kaitune.acquire.run`` started from the state that the lock bench reached when precharge ended: vctrl on both filter nodes (0.591 V at tt, 0.538 V at slow_hot, 0.659 V at fast_cold and fast_hot) and the first divider edge less the first reference edge after it (+0.995, +1.541, +0.055 and -0.164 ns). The VCO is linear through the calibrated point with the calibrated KVCO, the pump currents follow the extracted cell's over vctrl, and the detector's windows are those of ``make lock-window`` on the extracted PFD, 67.5 ps on the dn side and 127.5 ps on the up side at tt (``doc/datasheet.rst`` section 6.2). The model gained a window with a limit per side for this, because the two sides differ by up to 90 ps. Precharge counts 63.5 reference periods from the end of the ramp, and the detector 64 periods plus one for the controller's lock register. The table gives the ngspice and model times, with precharge, acquisition and detector in parentheses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ngspice, us
+     - Model, us
+     - Model / ngspice
+   * - tt
+     - 1.364 (0.424, 0.506, 0.434)
+     - 1.323 (0.423, 0.467, 0.433)
+     - 0.970
+   * - slow_hot
+     - 1.524 (0.424, 0.666, 0.434)
+     - 1.457 (0.423, 0.600, 0.433)
+     - 0.956
+   * - fast_cold
+     - 1.437 (0.424, 0.580, 0.434)
+     - 1.383 (0.423, 0.527, 0.433)
+     - 0.963
+   * - fast_hot
+     - 1.397 (0.424, 0.540, 0.434)
+     - 1.370 (0.423, 0.513, 0.433)
+     - 0.981
+
+Precharge and detector agree within 1 ns, because both are counts. The model's acquisition is 27 to 66 ns short, 5 % to 10 %, and the close total hides two errors of opposite sense in the model's inputs.
+
+The detector's windows in the loop are narrower than ``make lock-window`` measures them. Read from the flags in the release run's waves (``python3 -m kaitune.proof --release DIR`` prints them), the up side lies between 42.3 and 46.9 ps at tt (127.5 ps alone) and between 53.1 and 58.7 ps at slow_hot (187.5 ps), and the dn side between 29.6 and 30.3 ps at fast_cold (52.5 ps) and between 79.8 and 87.2 ps at fast_hot (112.5 ps). The flag flops sample up and dn where they leave for the charge pump, which the ``pfd_lock`` deck replaces with 5 fF. Scratch runs of the window deck with the extracted charge pump as the load (its output held at 0.6 V) read up 97.5 ps and dn 52.5 ps at tt, and up 67.5 ps and dn 52.5 ps at fast_cold, so the load accounts for up to 30 ps of the difference. The rest was not traced. Raising the deck's PFD supply to vdd and holding the pump's output at 0.68 V changed neither edge by more than the deck's 15 ps step at tt, and the divider's output edge in the loop rises in 79 ps from 10 % to 90 % against 40 ps for the deck's source. With the loop's windows alone, the model's acquisition reads 0.613 us at tt and 0.800 us at slow_hot, 21 % and 20 % longer than ngspice.
+
+The model also has no static phase offset, while the loop settles to -35.9 ps at tt and -51.8 ps at slow_hot, because the pump delivers more charge up than down under the PFD's overlap. The acquisition's tail heads for that offset, so the loop enters the up window sooner. With the loop's windows, the PFD's overlap as the model's reset delay (522 ps at tt, 855 ps at slow_hot) and up and dn currents 7 % apart, the model settles to -37.7 ps and -60.9 ps and acquires in 0.533 us and 0.680 us, 5 % and 2 % from ngspice. These were scratch evaluations of ``kaitune.acquire.run`` with those inputs, not committed, and the 7 % was chosen to give tt's offset, so they locate the cause and are not taken into the model. The mend needs two measurements that no bench makes yet, the pump's charge mismatch under the PFD's own overlap (``cp_charge`` reads 1.6 % to 3.6 % for 1 ns pulses) and the windows with the charge pump as the detector's load. Both stand in ``signoff/pending``.
+
+The table below gathers the four comparisons, each as the model over ngspice.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - tt
+     - slow_hot
+     - fast_cold
+     - fast_hot
+   * - KVCO at the calibrated point (section 5.1)
+     - 1.79
+     - 3.40
+     - 0.96
+     - 1.05
+   * - Icp (section 5.1)
+     - 0.99
+     - 1.04
+     - 0.96
+     - 0.95
+   * - Unity gain and phase margin
+     - not compared
+     - not compared
+     - not run
+     - not run
+   * - Slowest closed-loop pole against the acquisition's tail
+     - 0.97
+     - 0.98
+     - not read
+     - not read
+   * - Lock time
+     - 0.970
+     - 0.956
+     - 0.963
+     - 0.981
+
+``tests/test_model_proof.py`` fails where a ratio reaches 2 and lists a miss beyond 25 %: the KVCO at tt and slow_hot, as in section 5.1. The lock time holds within 5 % at every corner, with the caveat above that two input errors cancel.
+
 6. Limitations
 ==============
 
 - The loop is scored with the band KVCOs of the VCO extracted with wire resistance. The least, 0.397 GHz/V in band 7 at slow_hot, lies below the 0.5 GHz/V of the range over which the loop is sized, and is scored only on the measured corners and at the crossings' Icp.
 - Secant KVCOs over 0.3 V to 0.9 V are used. The local KVCO at the operating point, which the loop sees, is not characterised yet.
 - ``kaitune size`` writes the filter record only. For the VCO it prints the ring's node capacitance, current and sink width from the device tables, at first order, against the record's sizes, and does not write them, because the VCO record holds sizes retuned on the extracted layout. The first-order ring current agrees with the ring sink's simulated current within 8 % at tt, but the sink width it suggests (64 um at tt, 137 um at fast_hot, for gm/ID = 8 at 0.25 V) is far below the record's 240 um, which was widened so that the ring's virtual ground stays low in the top bands at slow_hot.
-- The lock detector's window of 50 ps is provisional. The optuna search of the plan is not built.
+- ``kaitune size`` still scores the lock time with a symmetric window of 50 ps and no static phase offset. Section 5.2 shows that the loop's windows and offset differ from both.
+- The optuna search of the plan is not built.

@@ -100,7 +100,10 @@ def run(loop, vctrl=MIDDLE, vc1=None, vco=None, up=None, down=None, reference=No
     Reference edges come at k T for k = 1, 2, ... with T = 1 / reference. The divider is
     started so that its first edge would come skew seconds after the first reference
     edge at the starting VCO frequency. up and down are current magnitudes in A, either
-    constants or callables of vctrl. With stop set the run ends at lock."""
+    constants or callables of vctrl. A period is inside the lock window when its divider edge
+    less its reference edge lies within plus or minus window, or, for a pair (below, above),
+    from -below to +above: a divider edge that lags sets up, so above is the detector's up
+    window. With stop set the run ends at lock."""
     if not isinstance(loop, Loop):
         raise ValueError(f"loop {loop!r} is not a kaitune.loop.Loop")
     vdd = _number(vdd, "vdd", 0)
@@ -115,7 +118,12 @@ def run(loop, vctrl=MIDDLE, vc1=None, vco=None, up=None, down=None, reference=No
     reset_delay = _number(reset_delay, "reset delay", 0, strict=False)
     if reset_delay >= period / 2:
         raise ValueError(f"reset delay {reset_delay} s is not below half a reference period")
-    window = _number(window, "lock window", 0)
+    if isinstance(window, (tuple, list)):
+        if len(window) != 2:
+            raise ValueError(f"lock window {window!r} is neither a number nor a pair (below, above)")
+        below, above = (_number(side, "lock window", 0) for side in window)
+    else:
+        below = above = _number(window, "lock window", 0)
     count, periods, substeps = _count(count, "lock count"), _count(periods, "periods"), _count(substeps, "substeps")
     headroom = _number(headroom, "headroom", 0)
     low_limit, high_limit = (_number(limit, "runaway limit") for limit in runaway)
@@ -230,7 +238,7 @@ def run(loop, vctrl=MIDDLE, vc1=None, vco=None, up=None, down=None, reference=No
             start_time, start_vctrl, start_vc1, start_phase = start
             divided = (phase - start_phase) / (n * (now - start_time))
             rows.append((start_time, start_vctrl, start_vc1, cycle_error, divided))
-            if abs(cycle_error) <= window:
+            if -below <= cycle_error <= above:
                 inside += 1
                 if first_inside is None:
                     first_inside = start_time

@@ -89,28 +89,47 @@ def band(corner, path=CALIBRATION):
     return code
 
 
-def deck(vdd, code, ramp=RAMP, release=0.0, ref_delay=PERIOD / 2, step=STEP, solver=SOLVER, method=METHOD):
+def deck(vdd, code, ramp=RAMP, release=0.0, ref_delay=PERIOD / 2, step=STEP, solver=SOLVER, method=METHOD,
+         phase_step=None, until=None):
     """The lock deck: ramp of ramp seconds, resetb released release seconds after it, the first
     reference edge ref_delay after it, band code, largest step, solver (klu or default) and
-    integration method (trap or gear)."""
+    integration method (trap or gear).
+
+    phase_step = (edge, advance) moves every reference edge from the edge-th on (counted from
+    0 at the first) advance seconds earlier; until, in seconds after the ramp, runs past lock
+    to that time in place of stopping at lock (the loop step bench, kaitune.loopstep)."""
     if solver not in ("klu", "default"):
         raise LockError(f"unknown solver {solver!r}; klu or default")
     if method not in ("trap", "gear"):
         raise LockError(f"unknown integration method {method!r}; trap or gear")
     if not (step > 0 and ramp > 0 and release >= 0 and ref_delay > 0):
         raise LockError("step, ramp and reference delay must be positive, the release delay not negative")
-    stop = ramp + CAP
+    stop = ramp + (CAP if until is None else until)
     release_at = ramp + release
     ns = lambda seconds: f"{seconds * 1e9:.6f}n"
     bits = [(code >> bit) & 1 for bit in range(3)]
+    pulse = lambda delay: (f"pulse(0 {vdd:.4f} {ns(delay)} {ns(EDGE)} {ns(EDGE)} "
+                           f"{ns(PERIOD / 2 - EDGE)} {ns(PERIOD)})")
+    first = ramp + ref_delay
+    if phase_step is None:
+        reference = [f"vref ref 0 {pulse(first)}"]
+    else:
+        edge, advance = phase_step
+        if not (isinstance(edge, int) and edge >= 1 and 0 < advance < PERIOD / 4 - EDGE and first - advance > 0):
+            raise LockError("a phase step needs an edge index of 1 or more and an advance above 0 and below "
+                            "a quarter of the reference period")
+        # both sources are low from the later falling edge to the earlier rising one, so the
+        # switch between them, in the middle of that span, leaves no glitch
+        switch = first + edge * PERIOD - advance - PERIOD / 4
+        reference = [f"vrefa refa 0 {pulse(first)}", f"vrefb refb 0 {pulse(first - advance)}",
+                     f"bref ref 0 v = (time < {switch:.6e}) ? v(refa) : v(refb)"]
     lines = [
         "* lock: the pll from a supply ramp to lock",
         f"vdd vdd 0 pwl(0 0 {ns(ramp)} {vdd:.4f})",
         f"vlogic vdd_logic 0 pwl(0 0 {ns(ramp)} {vdd:.4f})",
         f"vwake wake 0 pwl(0 0 {ns(ramp)} {vdd:.4f})",
         "vresynch resynch 0 0",
-        f"vref ref 0 pulse(0 {vdd:.4f} {ns(ramp + ref_delay)} {ns(EDGE)} {ns(EDGE)} "
-        f"{ns(PERIOD / 2 - EDGE)} {ns(PERIOD)})",
+        *reference,
         f"vres resetb 0 pwl(0 0 {ns(release_at)} 0 {ns(release_at + EDGE)} {vdd:.4f})",
         *[f"vb{bit} band{bit} 0 pwl(0 0 {ns(ramp)} {vdd * value:.4f})" for bit, value in enumerate(bits)],
         "xdut vdd 0 vdd_logic ref resetb band0 band1 band2 wake resynch out lock sleep pll",
@@ -148,10 +167,11 @@ def deck(vdd, code, ramp=RAMP, release=0.0, ref_delay=PERIOD / 2, step=STEP, sol
         "      let armed = vecmin(time + (1 - low))",
         "    end",
         "  end",
-        f"  let released = v(lock) * (time gt {release_at + EDGE:.4e})",
-        "  if vecmax(released) > half",
-        "    break",
-        "  end",
+        *([] if until is not None else [
+            f"  let released = v(lock) * (time gt {release_at + EDGE:.4e})",
+            "  if vecmax(released) > half",
+            "    break",
+            "  end"]),
         "  if armed > 0",
         "    let after = time gt armed",
         "    let high = vecmax(v(xdut.vctrl) * after - 10 * (1 - after))",
@@ -418,23 +438,30 @@ def signoff():
     return compute(folder, vdd)
 
 
-def design_run(arguments):
-    """One run outside sign-off, on the blocks extracted into a folder (signoff extract)."""
-    corner = spec.corner(arguments.corner)
-    folder = Path(arguments.out)
-    top = top_netlist(SCHEMATIC.read_text(), arguments.blocks)
+def simulate(corner_name, folder, blocks, code=None, **options):
+    """One run of the deck outside sign-off at a corner of the specification, on the blocks
+    extracted into a folder (signoff extract); options go to deck()."""
+    corner = spec.corner(corner_name)
+    folder = Path(folder)
+    top = top_netlist(SCHEMATIC.read_text(), blocks)
     stdcells = bench.PDK_ROOT / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
     if not stdcells.is_file():
         raise LockError(f"the kit's standard-cell netlist is missing: {stdcells}")
-    code = band(arguments.corner) if arguments.band is None else arguments.band
-    text = deck(corner.vdd, code, ramp=arguments.ramp, release=arguments.release, ref_delay=arguments.ref_delay,
-                step=arguments.step, solver=arguments.solver, method=arguments.method)
+    text = deck(corner.vdd, band(corner_name) if code is None else code, **options)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "pll.spice").write_text(top)
     title, _, body = text.partition("\n")
     lines = [title] + bench.header(corner) + [f".include {stdcells}", f".include {(folder / 'pll.spice').resolve()}"]
     bench.run_deck("\n".join(lines) + "\n" + body, folder)
-    return compute(folder, corner.vdd, arguments.ramp, arguments.release)
+    return corner
+
+
+def design_run(arguments):
+    """One run outside sign-off, on the blocks extracted into a folder (signoff extract)."""
+    corner = simulate(arguments.corner, arguments.out, arguments.blocks, arguments.band, ramp=arguments.ramp,
+                      release=arguments.release, ref_delay=arguments.ref_delay, step=arguments.step,
+                      solver=arguments.solver, method=arguments.method)
+    return compute(arguments.out, corner.vdd, arguments.ramp, arguments.release)
 
 
 def seconds(text):

@@ -79,6 +79,19 @@ def test_count_and_window_are_parameters(plan):
     assert late.lock_time is None and late.reason == "no lock within 450 reference periods"
 
 
+def test_a_window_pair_judges_each_side_on_its_own(plan):
+    # the weak up pump leaves the divider edge 16.7 ps late, which the up side (above) judges
+    weak = {"up": 45 * UA, "down": 50 * UA}
+    assert acquire.run(plan, window=(5 * PS, 17.5 * PS), **weak).lock_time is not None
+    assert acquire.run(plan, window=(17.5 * PS, 16 * PS), **weak).lock_time is None
+
+
+@pytest.mark.parametrize("window", [(1 * PS,), (1 * PS, 2 * PS, 3 * PS), (0, 50 * PS), (50 * PS, "wide")])
+def test_a_garbled_window_pair_fails(plan, window):
+    with pytest.raises(ValueError, match="lock window"):
+        acquire.run(plan, window=window)
+
+
 @pytest.mark.parametrize("band, high", [((0.8 * GHZ, 1.1 * GHZ), True), ((1.3 * GHZ, 1.6 * GHZ), False)])
 def test_vco_out_of_reach_never_locks(plan, band, high):
     run = acquire.run(plan, vco=acquire.linear_vco(plan, band=band))

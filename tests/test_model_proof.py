@@ -1,9 +1,10 @@
 # ==============================================================================
-# tests/test_model_proof.py  Loop model's KVCO and Icp against ngspice
+# tests/test_model_proof.py  Loop model against ngspice
 # ==============================================================================
 
 import pytest
 
+import kaitune.proof
 from kaitune import size, spec
 
 CORNERS = list(spec.corners())
@@ -14,6 +15,11 @@ CORNERS = list(spec.corners())
 KVCO_MISSES = {"tt", "slow_hot"}
 KVCO_FACTOR_MISSES = {"slow_hot"}
 ICP_MISSES = set()
+LOCK_MISSES = set()
+BANDWIDTH_MISSES = set()
+# corners whose loop step is in kaitune/records/loop_proof.toml; the runs at tt and slow_hot
+# had not ended (signoff/pending, kaitune:test:model_proof)
+STEPPED = []
 
 
 def listed(names, misses):
@@ -71,3 +77,54 @@ def test_missing_calibration_fails(tmp_path):
 def test_calibration_without_a_corner_fails():
     with pytest.raises(ValueError, match="has no corner"):
         size.model_proof(cal={"tt": {"band": 2, "vctrl_v": 0.6, "kvco_ghz_v": 0.7}})
+
+
+# ------------------------------------------------------------------------------
+# Bandwidth and lock time against the pll top
+# ------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def locking():
+    return {row["corner"]: row for row in kaitune.proof.lock_rows(kaitune.proof.read())}
+
+
+@pytest.fixture(scope="module")
+def stepping():
+    return {row["corner"]: row for row in kaitune.proof.bandwidth_rows(kaitune.proof.read())}
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_lock_time_within_a_factor_of_two(locking, corner):
+    assert 0.5 < locking[corner]["time_model"] / locking[corner]["time_sim"] < 2
+
+
+@pytest.mark.parametrize("corner", listed(CORNERS, LOCK_MISSES))
+def test_lock_time_within_25_percent(locking, corner):
+    assert locking[corner]["time_model"] / locking[corner]["time_sim"] == pytest.approx(1, abs=0.25)
+
+
+def test_every_stepped_corner_is_in_the_record(stepping):
+    assert sorted(stepping) == sorted(STEPPED)
+
+
+@pytest.mark.parametrize("corner", STEPPED)
+def test_bandwidth_within_a_factor_of_two(stepping, corner):
+    assert 0.5 < stepping[corner]["fc_model"] / stepping[corner]["fc_sim"] < 2
+    assert 0.5 < stepping[corner]["pm_model"] / stepping[corner]["pm_sim"] < 2
+
+
+@pytest.mark.parametrize("corner", listed(STEPPED, BANDWIDTH_MISSES))
+def test_bandwidth_within_25_percent(stepping, corner):
+    assert stepping[corner]["fc_model"] / stepping[corner]["fc_sim"] == pytest.approx(1, abs=0.25)
+    assert stepping[corner]["pm_model"] / stepping[corner]["pm_sim"] == pytest.approx(1, abs=0.25)
+
+
+@pytest.mark.parametrize("corner", STEPPED)
+def test_probe_area_gives_the_calibrated_kvco_and_its_sense(stepping, corner):
+    # vctrl's area over the answer is N advance fref / KVCO; a swapped sense reads negative
+    assert 0.5 < stepping[corner]["area_ratio"] < 2
+
+
+@pytest.mark.parametrize("corner", STEPPED)
+def test_the_fit_follows_the_samples(stepping, corner):
+    assert stepping[corner]["rms_ps"] < 5
