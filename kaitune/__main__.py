@@ -75,6 +75,12 @@ def run(arguments):
     return 0
 
 
+def search(arguments):
+    from kaitune import search as study
+
+    return study.main(arguments.arguments)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="kaitune")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -95,6 +101,10 @@ def main(argv=None):
     command.add_argument("--netlist", default=str(ROOT / "netlist" / "vco.spice"),
                          help="VCO netlist, for example build/extracted/vco.spice")
     command.set_defaults(action=run)
+    command = commands.add_parser("search", help="worst-case search with ngspice in the loop", add_help=False,
+                                  prefix_chars="+")
+    command.add_argument("arguments", nargs=argparse.REMAINDER)
+    command.set_defaults(action=search)
     arguments = parser.parse_args(argv)
     try:
         return arguments.action(arguments)
