@@ -117,7 +117,7 @@ def deck(vdd, code, ramp=RAMP, release=0.0, ref_delay=PERIOD / 2, step=STEP, sol
         edge, advance = phase_step
         if not (isinstance(edge, int) and edge >= 1 and 0 < advance < PERIOD / 4 - EDGE and first - advance > 0):
             raise LockError("a phase step needs an edge index of 1 or more and an advance above 0 and below "
-                            "a quarter of the reference period")
+                            "a quarter of the reference period less one edge")
         # both sources are low from the later falling edge to the earlier rising one, so the
         # switch between them, in the middle of that span, leaves no glitch
         switch = first + edge * PERIOD - advance - PERIOD / 4
