@@ -54,14 +54,23 @@ loopstep: netlists layouts | venv
 	  pids="$$pids $$!"; \
 	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; exit $$status
 
-# Outside CI: the lock detector's window per corner, from a ramp of the phase error on the
-# extracted pfd (kaitune/pfd_lock.py --window), one corner a process.
+# Outside CI: the lock detector's window at every corner and crossing and at the low-supply
+# points of the lock rows, from a ramp of the phase error on the extracted pfd driving the
+# extracted cp (kaitune/pfd_lock.py --window), one run a process; a failed run fails the target.
+WINDOW_POINTS := tt slow_hot fast_cold fast_hot \
+  slow_cold fast_hot_low ss_bcs_cold_low ss_bcs_cold_high ss_bcs_hot_low ss_bcs_hot_high \
+  ff_wcs_cold_low ff_wcs_cold_high ff_wcs_hot_low ff_wcs_hot_high \
+  tt@1.08,-40 tt@1.08,25 slow_hot@1.08,-40 slow_hot@1.08,25 \
+  fast_cold@1.08,-40 fast_cold@1.08,25 fast_hot@1.08,-40 fast_hot@1.08,25
+
 lock-window: netlists layouts | venv
-	signoff extract signoff/pll.toml pfd
-	for corner in tt slow_hot fast_cold fast_hot; do \
-	  $(PY) -m kaitune.pfd_lock --window build/extracted/pfd.spice $$corner > build/lock_window_$$corner.txt & \
-	done; wait
-	cat build/lock_window_*.txt
+	signoff extract signoff/pll.toml pfd cp --out build/lock_window/log --to build/lock_window/net
+	pids=""; for point in $(WINDOW_POINTS); do \
+	  $(PY) -m kaitune.pfd_lock --window build/lock_window/net/pfd.spice build/lock_window/net/cp.spice \
+	    "$$point" > "build/lock_window/$$point.txt" & \
+	  pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for point in $(WINDOW_POINTS); do cat "build/lock_window/$$point.txt"; done; exit $$status
 
 # ------------------------------------------------------------------------------
 # Virtual environment

@@ -37,7 +37,7 @@ foreach e -6n -3.3333n -1n -100p -10p 0 10p 100p 1n 3.3333n 6n
   alterparam release = $&release
   reset
   tran 5p $&stop 0 20p
-  wrdata transfer$&index v(ref) v(div) v(up) v(dn) i(vcpo) v(xdut.upi) v(xdut.refw)
+  wrdata transfer$&index v(ref) v(div) v(up) v(dn) i(vcpo) v(xdut.upi)
   let index = index + 1
   destroy all
 end

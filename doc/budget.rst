@@ -117,10 +117,10 @@ The table below gives the measured cost of each item that runs in CI at this ste
      - 23.8
      - none (the plan's budget has no PFD bench)
      - ``signoff sim signoff/pll.toml pfd --corner C --out build/DIR`` under ``/usr/bin/time``, four at a time, eleven errors with KLU: 348, 333, 371 and 376 core-seconds at tt, slow_hot, fast_cold and fast_hot
-   * - ``pfd_lock``, 4 corners, extracted ``pfd`` with "rc"
-     - 40.6
+   * - ``pfd_lock``, 4 corners and 8 points at 1.08 V, extracted ``pfd`` and ``cp`` with "rc"
+     - 146
      - none (the plan's budget has no lock-detector bench)
-     - ``signoff sim signoff/pll.toml pfd_lock --corner C --out build/DIR`` under ``/usr/bin/time``, four at a time, 133 reference periods with KLU and Gear: 609, 553, 641 and 629 core-seconds at tt, slow_hot, fast_cold and fast_hot
+     - ``signoff run signoff/pll.toml -v -j 3`` of 2026-12-25, at lower priority beside five lock runs, so that each run had about one core of the eight: 665 to 832 s from the deck's writing to the waves' for each of the 12 runs, 133 reference periods with KLU and Gear into the extracted charge pump (not timed alone under ``/usr/bin/time``); the former form, without the charge pump and at the four corners alone, took 609, 553, 641 and 629 core-seconds
    * - Whole ``signoff run``, with ``divider``, ``pfd`` and ``pfd_lock``
      - 125.1
      - 112 (all benches and checks)
@@ -135,7 +135,7 @@ With its supply network the VCO's extracted netlist holds 2,094 resistors, and `
 
 ``cp_charge`` adds 8.7 to 10.5 core-minutes for four corners, more than ``tune`` and ``cp`` together cost before it, because each of its fourteen transients runs 520 ns of the extracted pump with a tight local error. ``tune``, ``cp``, ``cp_charge`` and ``calibrate`` now take about 29 to 36 core-minutes against the plan's 8 for ``tune``, ``cp``, ``droop`` and ``divider``. Cheaper forms were not tried: a shorter settling time than the 500 ns that the review's deck used, or one transient per voltage that carries the four pulses in turn. A whole ``signoff run`` took 35 core-minutes before ``calibrate`` and 45 with it, within the 112 that CI leaves it.
 
-The ``divider``, ``pfd`` and ``pfd_lock`` benches add about 100 core-minutes for four corners, twice what every earlier bench took together. ``pfd`` and ``pfd_lock`` simulate the whole PFD cell, 630 transistors and about 10,000 wire elements, and most of its devices belong to the lock detector's count, which switches on every reference edge. ``divider`` carries the extracted VCO in every run of its sweep, switched off after the first, because the deck of a bench can hold only one circuit. KLU, which the kit's start-up file leaves off, was taken for all three after it gave the same pulse widths as the default solver to 1 fs on one PFD case at slow_hot in a quarter of the time (97 s against 25 s). With these benches a whole ``signoff run`` no longer fits the 112 core-minutes that a 2-core CI machine would leave it. On the 8 cores of this machine it ends well inside the 60 minutes. Looser tolerances for the PFD's cases of 0.5 ns and more saved about 20 % but moved the gain at -10 ps at fast_hot from 1.03 to 1.15, so they were not kept. Cheaper forms not tried are a divider bench whose VCO runs in a bench of its own and fewer transfer cases at large errors.
+The ``divider``, ``pfd`` and ``pfd_lock`` benches add about 100 core-minutes for four corners, twice what every earlier bench took together. ``pfd`` and ``pfd_lock`` simulate the whole PFD cell, 630 transistors and about 10,000 wire elements, and most of its devices belong to the lock detector's count, which switches on every reference edge. ``divider`` carries the extracted VCO in every run of its sweep, switched off after the first, because the deck of a bench can hold only one circuit. KLU, which the kit's start-up file leaves off, was taken for all three after it gave the same pulse widths as the default solver to 1 fs on one PFD case at slow_hot in a quarter of the time (97 s against 25 s). With these benches a whole ``signoff run`` no longer fits the 112 core-minutes that a 2-core CI machine would leave it. On the 8 cores of this machine it ends well inside the 60 minutes. Looser tolerances for the PFD's cases of 0.5 ns and more saved about 20 % but moved the gain at -10 ps at fast_hot from 1.03 to 1.15, so they were not kept. Cheaper forms not tried are a divider bench whose VCO runs in a bench of its own and fewer transfer cases at large errors. ``pfd_lock`` now runs at the four corners and at 1.08 V, -40 C and 25 C with each corner's transistors and passives, twelve runs with the extracted charge pump as the load, about 146 core-minutes against 40.6 before; on 8 cores that is about 18 minutes more of a whole run's wall time.
 
 3. Whole loop
 =============
@@ -222,4 +222,4 @@ The loop rows are therefore judged in release runs outside CI (``signoff run sig
 
 The loop model's proof against the ``pll`` top runs in CI from ``kaitune/records/loop_proof.toml``: ``tests/test_model_proof.py``, ``tests/test_proof.py`` and ``tests/test_loopstep.py`` together took 4.0 s of wall time and 8.4 core-seconds on this machine, the acquisition model at four corners and the fit included. The runs behind the record stay outside CI. Each run of the loop step bench (``make loopstep``) simulates 1.68 us at tt and 1.85 us at slow_hot, and both had taken more than three hours of one core when this was written, so at least 107 core-minutes per simulated microsecond at tt against 85 for ``lock``. The stepped reference is made of two pulse sources and a switch, which doubles the reference's breakpoints; whether that is the cause was not measured.
 
-The first release run, ``make lock`` of 2026-12-24 under ``/usr/bin/time`` on 8 cores shared with other runs, took 2 h 48 min of wall time and 41,270 core-seconds of user time (688 core-minutes) for the whole sign-off with the four ``lock`` runs; each ``lock`` run took between 2 h 35 min and 2 h 47 min of wall time from its start to its waves.
+The first release run, ``make lock`` of 2026-12-24 under ``/usr/bin/time`` on 8 cores shared with other runs, took 2 h 48 min of wall time and 41,270 core-seconds of user time (688 core-minutes) for the whole sign-off with the four ``lock`` runs; each ``lock`` run took between 2 h 35 min and 2 h 47 min of wall time from its start to its waves. The release run of the lock bench of 2026-12-25 (``signoff sim signoff/pll.toml lock -D loops=all -j 4``, with the committed detector) took 6,739 to 7,591 s from each deck's writing to its log, one core each beside the other runs, which ran at lower priority; it was not timed under ``/usr/bin/time``.

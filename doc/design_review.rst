@@ -451,3 +451,8 @@ Plan step 6 built the ``pll`` top, the first states of its controller and the ``
      - low
      - Corrected.
      - This change.
+   * - L16
+     - Found after this review: at 1.08 V below 125 C the dn flag was set at zero error, so ld never rose.
+     - high
+     - Arbiters compare the outputs' edges.
+     - ``lock_count_low_supply``, ``lock_false_low_supply``.

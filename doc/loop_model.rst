@@ -263,13 +263,13 @@ With the measured local KVCO and Icp of each corner and that corner's passives, 
 5.2 Bandwidth and lock time against the pll top
 -----------------------------------------------
 
-Both are compared on the ``pll`` top with the blocks extracted with wire resistance. ``python3 -m kaitune.proof`` evaluates the model's side with each corner's calibrated KVCO, the extracted charge pump's Icp at the calibrated vctrl and the extracted filter's R, C1 and C2 from the ``lpf`` rows of the same release run. It reads ngspice's side from ``kaitune/records/loop_proof.toml``, which ``python3 -m kaitune.proof --write`` generates from the release run ``make lock`` of 2026-12-24 (``doc/datasheet.rst`` section 8.4) and from the loop step runs below. ``tests/test_model_proof.py`` repeats both comparisons in CI from the record.
+Both are compared on the ``pll`` top with the blocks extracted with wire resistance. ``python3 -m kaitune.proof`` evaluates the model's side with each corner's calibrated KVCO, the extracted charge pump's Icp at the calibrated vctrl and the extracted filter's R, C1 and C2 from the ``lpf`` rows of the same release run. It reads ngspice's side from ``kaitune/records/loop_proof.toml``, which ``python3 -m kaitune.proof --write`` generates from the release run of the lock bench of 2026-12-25 with the filter rows of the sign-off run beside it (``doc/datasheet.rst`` sections 8.4 and 6.3) and from the loop step runs below, of which there are none yet. ``tests/test_model_proof.py`` repeats both comparisons in CI from the record.
 
 The bandwidth is measured by the loop step bench (``kaitune.loopstep``, ``make loopstep``, ``doc/datasheet.rst`` section 8.5), which advances the reference by 100 ps about 0.8 us after precharge and reads the divider edge less the reference edge at every reference edge. Its post step fits the error's decay with the model's loop, the extracted C1 and C2 held, Icp KVCO and R free, and the acquisition's tail as an offset and a decay at the fitted loop's slowest pole, and reads the fitted loop's unity gain and phase margin. As a second reading, vctrl's area through the bench's probe over the answer must be N fref / KVCO times the phase gained. The test of the fit on the model's own answer recovers a gain and a resistor scaled by 1.3 and 0.8, in both orders, within 0.01 %, and ``tests/test_loopstep.py`` compares the model's error response with ``scipy.signal.step`` of 1 / (1 + G) within 0.05 ps.
 
-The two runs of the bench, at tt and slow_hot on the blocks extracted for the release run, were started at 15:11 on 2026-12-24 and had not ended at 18:15, after three hours of one core each, against about 2.5 hours estimated from the lock bench's rate. The record therefore holds no step yet, the bandwidth is not compared, and ``kaitune:test:model_proof`` in ``signoff/pending`` says so. With the measured KVCO and Icp and the extracted filter, the model's loop crosses unity at 3.888 MHz with 66.5 degrees of phase margin at tt and at 3.132 MHz with 66.6 degrees at slow_hot. Its slowest closed-loop pole, at 139 ns at tt and 170 ns at slow_hot, matches the decay of the lock bench's phase error after acquisition in the release run, 143 ns at tt and about 173 ns at slow_hot, read from the error sequence at intervals of 20 reference periods. That is one of the loop's three poles, so it stands in for the bandwidth only as a check that the model's loop gain and zero are not off by a factor of 2.
+Two runs of the bench, at tt and slow_hot with the former detector, were started on 2026-12-24 and left no waves: they had not ended after three hours of one core each, against about 2.5 hours estimated from the lock bench's rate, and were lost with the machine they ran on. The bench was not run on the committed detector. The record therefore holds no step, the bandwidth is not compared, and ``kaitune:test:model_proof`` in ``signoff/pending`` says so. With the measured KVCO and Icp and the extracted filter, the model's loop crosses unity at 3.888 MHz with 66.5 degrees of phase margin at tt and at 3.132 MHz with 66.6 degrees at slow_hot. Its slowest closed-loop pole, at 139 ns at tt and 170 ns at slow_hot, matches the decay of the lock bench's phase error after acquisition in the release run of 2026-12-24 with the former detector, 143 ns at tt and about 173 ns at slow_hot, read from the error sequence at intervals of 20 reference periods; it was not read again from the run of 2026-12-25. That is one of the loop's three poles, so it stands in for the bandwidth only as a check that the model's loop gain and zero are not off by a factor of 2.
 
-The lock time is compared with ``kaitune.acquire.run`` started from the state that the lock bench reached when precharge ended: vctrl on both filter nodes (0.591 V at tt, 0.538 V at slow_hot, 0.659 V at fast_cold and fast_hot) and the first divider edge less the first reference edge after it (+0.995, +1.541, +0.055 and -0.164 ns). The VCO is linear through the calibrated point with the calibrated KVCO, the pump currents follow the extracted cell's over vctrl, and the detector's windows are those of ``make lock-window`` on the extracted PFD, 67.5 ps on the dn side and 127.5 ps on the up side at tt (``doc/datasheet.rst`` section 6.2). The model gained a window with a limit per side for this, because the two sides differ by up to 90 ps. Precharge counts 63.5 reference periods from the end of the ramp, and the detector 64 periods plus one for the controller's lock register. The table gives the ngspice and model times, with precharge, acquisition and detector in parentheses.
+The lock time is compared with ``kaitune.acquire.run`` started from the state that the lock bench reached when precharge ended: vctrl on both filter nodes (0.591 V at tt, 0.538 V at slow_hot, 0.659 V at fast_cold and fast_hot) and the first divider edge less the first reference edge after it (+0.980, +1.518, +0.044 and -0.175 ns). The VCO is linear through the calibrated point with the calibrated KVCO, the pump currents follow the extracted cell's over vctrl, and the detector's windows are those of ``make lock-window`` on the extracted PFD driving the extracted charge pump, 112.5 ps on the dn side and 97.5 ps on the up side at tt (``doc/datasheet.rst`` section 6.2). Precharge counts 63.5 reference periods from the end of the ramp, and the detector 64 periods, which end at the controller's lock register. The table gives the ngspice and model times, with precharge, acquisition and detector in parentheses.
 
 .. list-table::
    :header-rows: 1
@@ -279,27 +279,27 @@ The lock time is compared with ``kaitune.acquire.run`` started from the state th
      - Model, us
      - Model / ngspice
    * - tt
-     - 1.364 (0.424, 0.506, 0.434)
-     - 1.323 (0.423, 0.467, 0.433)
-     - 0.970
+     - 1.330 (0.424, 0.479, 0.427)
+     - 1.357 (0.423, 0.507, 0.427)
+     - 1.020
    * - slow_hot
-     - 1.524 (0.424, 0.666, 0.434)
-     - 1.457 (0.423, 0.600, 0.433)
-     - 0.956
+     - 1.464 (0.424, 0.613, 0.427)
+     - 1.463 (0.423, 0.613, 0.427)
+     - 0.999
    * - fast_cold
-     - 1.437 (0.424, 0.580, 0.434)
-     - 1.383 (0.423, 0.527, 0.433)
-     - 0.963
+     - 1.350 (0.424, 0.500, 0.427)
+     - 1.350 (0.423, 0.500, 0.427)
+     - 1.000
    * - fast_hot
-     - 1.397 (0.424, 0.540, 0.434)
-     - 1.370 (0.423, 0.513, 0.433)
-     - 0.981
+     - 1.404 (0.424, 0.553, 0.427)
+     - 1.423 (0.423, 0.573, 0.427)
+     - 1.014
 
-Precharge and detector agree within 1 ns, because both are counts. The model's acquisition is 27 to 66 ns short, 5 % to 10 %, and the close total hides two errors of opposite sense in the model's inputs.
+Precharge and detector agree within 1 ns, because both are counts. The model's acquisition is within 28 ns of ngspice's, 6 % at tt and 4 % at fast_hot, and equal to the ns at slow_hot and fast_cold.
 
-The detector's windows in the loop are narrower than ``make lock-window`` measures them. Read from the flags in the release run's waves (``python3 -m kaitune.proof --release DIR`` prints them), the up side lies between 42.3 and 46.9 ps at tt (127.5 ps alone) and between 53.1 and 58.7 ps at slow_hot (187.5 ps), and the dn side between 29.6 and 30.3 ps at fast_cold (52.5 ps) and between 79.8 and 87.2 ps at fast_hot (112.5 ps). The flag flops sample up and dn where they leave for the charge pump, which the ``pfd_lock`` deck replaces with 5 fF. Scratch runs of the window deck with the extracted charge pump as the load (its output held at 0.6 V) read up 97.5 ps and dn 52.5 ps at tt, and up 67.5 ps and dn 52.5 ps at fast_cold, so the load accounts for up to 30 ps of the difference. The rest was not traced. Raising the deck's PFD supply to vdd and holding the pump's output at 0.68 V changed neither edge by more than the deck's 15 ps step at tt, and the divider's output edge in the loop rises in 79 ps from 10 % to 90 % against 40 ps for the deck's source. With the loop's windows alone, the model's acquisition reads 0.613 us at tt and 0.800 us at slow_hot, 21 % and 20 % longer than ngspice.
+The detector's windows in the loop, read from the flags in the release run's waves (``python3 -m kaitune.proof --release DIR`` prints them), agree with ``make lock-window`` on the dn side, between 57.2 and 62.8 ps at fast_cold (67.5 ps alone) and between 63.5 and 68.8 ps at fast_hot (67.5 ps), and are narrower on the up side, between 69.8 and 75.1 ps at tt (97.5 ps) and between 113.5 and 120.6 ps at slow_hot (172.5 ps). The loop crossed only one side at each corner. The window deck now drives the extracted charge pump as the loop does; the rest of the up side's difference was not traced, and the divider's output edge in the loop, which rose in 79 ps from 10 % to 90 % in the release run of 2026-12-24 against 40 ps for the deck's source, is one candidate.
 
-The model also has no static phase offset, while the loop settles to -35.9 ps at tt and -51.8 ps at slow_hot, because the pump delivers more charge up than down under the PFD's overlap. The acquisition's tail heads for that offset, so the loop enters the up window sooner. With the loop's windows, the PFD's overlap as the model's reset delay (522 ps at tt, 855 ps at slow_hot) and up and dn currents 7 % apart, the model settles to -37.7 ps and -60.9 ps and acquires in 0.533 us and 0.680 us, 5 % and 2 % from ngspice. These were scratch evaluations of ``kaitune.acquire.run`` with those inputs, not committed, and the 7 % was chosen to give tt's offset, so they locate the cause and are not taken into the model. The mend needs two measurements that no bench makes yet, the pump's charge mismatch under the PFD's own overlap (``cp_charge`` reads 1.6 % to 3.6 % for 1 ns pulses) and the windows with the charge pump as the detector's load. Both stand in ``signoff/pending``.
+The model also has no static phase offset, while the loop settles to -21.6 ps at tt and -28.5 ps at slow_hot, because the pump delivers more charge up than down under the PFD's overlap. The acquisition's tail heads for that offset. In the release run of 2026-12-24 with the former detector, whose windows in the loop were narrower, the two errors cancelled in the total; scratch evaluations then, not committed, brought the model within 5 % and 2 % at tt and slow_hot with the loop's windows, the PFD's overlap as reset delay and up and dn currents 7 % apart, a figure chosen to give tt's offset. No such evaluation was made for the committed detector. Both inputs stand in ``signoff/pending``: the pump's charge mismatch under the PFD's own overlap (``cp_charge`` reads 1.6 % to 3.6 % for 1 ns pulses), and the up side of the window in the loop.
 
 The table below gathers the four comparisons, each as the model over ngspice.
 
@@ -326,18 +326,18 @@ The table below gathers the four comparisons, each as the model over ngspice.
      - not compared
      - not run
      - not run
-   * - Slowest closed-loop pole against the acquisition's tail
+   * - Slowest closed-loop pole against the acquisition's tail (release run of 2026-12-24)
      - 0.97
      - 0.98
      - not read
      - not read
    * - Lock time
-     - 0.970
-     - 0.956
-     - 0.963
-     - 0.981
+     - 1.020
+     - 0.999
+     - 1.000
+     - 1.014
 
-``tests/test_model_proof.py`` fails where a ratio reaches 2 and lists a miss beyond 25 %: the KVCO at tt and slow_hot, as in section 5.1. The lock time holds within 5 % at every corner, with the caveat above that two input errors cancel.
+``tests/test_model_proof.py`` fails where a ratio reaches 2 and lists a miss beyond 25 %: the KVCO at tt and slow_hot, as in section 5.1. The lock time holds within 2 % at every corner, with the model's windows from ``make lock-window`` and no static offset.
 
 6. Limitations
 ==============

@@ -306,13 +306,14 @@ def ring_swing(times, vctrl, start, end):
 
 def inside_start(ref_edges, times, fup, fdn, level, release, lock_time):
     """The reference edge that opens the last run of periods inside the window before lock:
-    flags are read just before the next reference edge, as the detector reads them."""
+    flags are read half a period after each reference edge, as the detector's count reads
+    them on the falling edge."""
     start = None
     edges = [edge for edge in ref_edges if edge > release]
     for edge, following in zip(edges, edges[1:]):
         if following > lock_time:
             break
-        sample = following - 0.1e-9
+        sample = edge + PERIOD / 2
         outside = (waves.value_at(times, fup, sample) > level) or (waves.value_at(times, fdn, sample) > level)
         if outside:
             start = None

@@ -20,7 +20,7 @@ FILTER = {"lpf_r": ("r_kohm", "kOhm"), "lpf_c1": ("c1_pf", "pF"), "lpf_c2": ("c2
 LOCK_FIELDS = ("precharge_us", "acquire_us", "detector_us", "time_us", "vctrl_pre_v", "skew_ns")
 # the detector's windows on the extracted PFD, dn side and up side in ps, from make lock-window
 # (doc/datasheet.rst section 6.2)
-WINDOWS = {"tt": (67.5, 127.5), "slow_hot": (97.5, 187.5), "fast_cold": (52.5, 82.5), "fast_hot": (112.5, 142.5)}
+WINDOWS = {"tt": (112.5, 97.5), "slow_hot": (187.5, 172.5), "fast_cold": (67.5, 52.5), "fast_hot": (67.5, 67.5)}
 PRECHARGE_PERIODS = 64
 PERIODS = 800
 
@@ -118,7 +118,7 @@ def window_edges(periods):
 
 def loop_windows(folder, vdd, ramp=lock.RAMP):
     """window_edges of a lock run, over the periods from the end of precharge to lock, the
-    flags read just before the next reference edge as the detector reads them."""
+    flags read half a period after each reference edge, as the detector's count reads them."""
     columns = waves.read_columns(Path(folder) / "lock")
     column = lambda name: waves.column(columns, name, "lock")
     times = columns["time"]
@@ -130,11 +130,11 @@ def loop_windows(folder, vdd, ramp=lock.RAMP):
     ref = [edge for edge in waves.crossings(times, column("v(ref)"), half, 1) if start < edge < end]
     feedback = waves.crossings(times, column("v(xdut.fb)"), half, 1)
     periods = []
-    for edge, following in zip(ref, ref[1:]):
+    for edge in ref[:-1]:
         nearest = min(feedback, key=lambda time: abs(time - edge))
         if abs(nearest - edge) > lock.PERIOD / 2:
             continue
-        flags = [waves.value_at(times, column(name), following - 0.1e-9) > half
+        flags = [waves.value_at(times, column(name), edge + lock.PERIOD / 2) > half
                  for name in ("v(xdut.xpfd.fup)", "v(xdut.xpfd.fdn)")]
         periods.append((nearest - edge, *flags))
     return window_edges(periods)
@@ -249,12 +249,14 @@ def lock_rows(record, data=None, cal=None):
                           skew=entry["skew_ns"] * 1e-9, vdd=vdd, window=window, periods=PERIODS)
         if run.lock_time is None:
             raise ProofError(f"the acquisition model does not lock at {name}: {run.reason}")
-        # the first reference edge comes half a period after the release; the controller's lock
-        # register adds one period after the detector
+        # the first reference edge comes half a period after the release. The count reads the
+        # flags on the falling edge, so ld rises half a period after the 64th comparison and
+        # the controller's lock register takes it at the next rising edge, COUNT periods after
+        # the first comparison inside
         precharge = (PRECHARGE_PERIODS - 0.5) / model.fref
         # the run of inside periods that ends in lock starts COUNT periods before it
         acquisition = run.lock_time - acquire.COUNT / model.fref
-        detector = (acquire.COUNT + 1) / model.fref
+        detector = acquire.COUNT / model.fref
         rows.append({"corner": name,
                      "precharge_model": precharge * 1e6, "precharge_sim": entry["precharge_us"],
                      "acquire_model": acquisition * 1e6, "acquire_sim": entry["acquire_us"],

@@ -186,12 +186,15 @@ def test_ring_swing_ignores_a_window_shorter_than_the_span():
 
 
 def test_inside_start_restarts_after_a_period_outside():
-    edges = [index * 10.0 for index in range(10)]
-    times = [index * 1.0 for index in range(100)]
-    fup = [1.0 if 38 <= index < 42 else 0.0 for index in range(100)]
+    """The flag of the comparison at edge 3 is high from just after that edge to just after
+    the next, so the run inside starts at edge 4."""
+    period = lock.PERIOD
+    edges = [index * period for index in range(10)]
+    times = [index * period / 10 for index in range(100)]
+    fup = [1.0 if 31 <= index < 41 else 0.0 for index in range(100)]
     fdn = [0.0] * 100
-    assert lock.inside_start(edges, times, fup, fdn, 0.5, 5.0, 95.0) == 40.0
-    assert lock.inside_start(edges, times, fdn, fup, 0.5, 5.0, 95.0) == 40.0
+    assert lock.inside_start(edges, times, fup, fdn, 0.5, period / 2, 9.5 * period) == edges[4]
+    assert lock.inside_start(edges, times, fdn, fup, 0.5, period / 2, 9.5 * period) == edges[4]
 
 
 def test_unknown_corner_has_no_band():

@@ -2,6 +2,8 @@
 # tests/test_pfd_lock.py     Lock detector window, count and false lock
 # ==============================================================================
 
+from pathlib import Path
+
 import pytest
 
 from kaitune import pfd_lock
@@ -30,8 +32,10 @@ def test_schedule_sections():
     sections = [section for section, _ in plan]
     assert sections.count("outside") == pfd_lock.OUTSIDE_PERIODS
     assert sections.count("inside") == pfd_lock.INSIDE_PERIODS
-    assert all(abs(error) == pfd_lock.INSIDE for section, error in plan if section == "inside")
-    assert pfd_lock.INSIDE <= pfd_lock.WINDOW[0] and pfd_lock.OUTSIDE > pfd_lock.WINDOW[1]
+    inside = [error for section, error in plan if section == "inside"]
+    assert set(inside) == set(pfd_lock.INSIDE)
+    assert 0.0 in inside and min(inside) == -40 * PS and max(inside) == 40 * PS
+    assert max(abs(error) for error in inside) <= pfd_lock.WINDOW[0] and pfd_lock.OUTSIDE > pfd_lock.WINDOW[1]
 
 
 def test_ideal_detector():
@@ -99,7 +103,56 @@ def test_too_few_periods_fail():
 
 
 def test_deck_has_every_period():
-    text = pfd_lock.deck(1.2)
-    pwl = text.split("vdiv div 0 pwl(")[1].split(")")[0].split()
+    text = pfd_lock.deck()
+    pwl = text.split("vdiv div 0 pwl(")[1].split("+ )")[0].replace("+", " ").split()
     assert len(pwl) == 2 * (1 + 4 * len(pfd_lock.schedule()))
     assert "xdut vvdd 0 ref div resetb up dn ld pfd" in text
+    assert "xcp vdd 0 up dn cpo cp" in text
+
+
+def test_committed_deck_is_the_generators():
+    deck = Path(__file__).resolve().parent.parent / "benches" / "pfd_lock.sp"
+    assert deck.read_text() == pfd_lock.deck(), "run python3 -m kaitune.pfd_lock --deck > benches/pfd_lock.sp"
+
+
+def test_ld_on_the_falling_edge_counts_the_same():
+    """A count clocked half a period after each comparison reads the same 64."""
+    plan = pfd_lock.schedule()
+    first = [section for section, _ in plan].index("inside")
+    falling = [pfd_lock.BASE + (first + 63) * pfd_lock.PERIOD + pfd_lock.PERIOD / 2 + 0.2e-9]
+    assert pfd_lock.evaluate(rows_of(plan), falling, plan)["periods"] == 64
+
+
+@pytest.mark.parametrize("name, process, vdd, temp", [("slow_cold", "ss", 1.08, -40),
+                                                      ("tt@1.08,-40", "tt", 1.08, -40),
+                                                      ("slow_hot@1.08,25", "ss", 1.08, 25)])
+def test_named_corners(name, process, vdd, temp):
+    corner = pfd_lock.named_corner(name)
+    assert (corner.process, corner.vdd, corner.temp) == (process, vdd, temp)
+
+
+@pytest.mark.parametrize("name", ["nokit", "nokit@1.08,-40", "tt@1.08", "tt@low,cold"])
+def test_unknown_or_garbled_corner_fails(name):
+    with pytest.raises(KeyError):
+        pfd_lock.named_corner(name)
+
+
+def test_post_step_without_waves_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert pfd_lock.main([str(tmp_path)]) == 1
+    assert "pfd_lock:" in capsys.readouterr().err
+
+
+def test_window_run_without_netlist_fails(tmp_path, capsys):
+    assert pfd_lock.main(["--window", str(tmp_path / "pfd.spice"), str(tmp_path / "cp.spice"), "tt"]) == 1
+    assert "no netlist" in capsys.readouterr().err
+
+
+def test_ld_during_the_supply_ramp_is_not_a_lock():
+    """ld following the supply to 0.55 V at 3.6 ns, before resetb rises, is left out; a rise
+    just after the release is kept."""
+    times = [index * 0.1e-9 for index in range(120)]
+    ramp = [0.55 if 35 <= index < 38 else 0.0 for index in range(120)]
+    assert pfd_lock.lock_rises(times, ramp, 1.08) == []
+    late = [1.08 if index >= 82 else 0.0 for index in range(120)]
+    assert len(pfd_lock.lock_rises(times, late, 1.08)) == 1

@@ -106,9 +106,10 @@ def test_lock_rows_split_the_bench_into_its_parts():
                                                 abs=2e-3)
         assert row["time_model"] == pytest.approx(row["precharge_model"] + row["acquire_model"]
                                                   + row["detector_model"])
-        # 63.5 periods of precharge and 65 of detector and lock register
+        # 63.5 periods of precharge and 64 of detector to the lock register
         assert row["precharge_model"] == pytest.approx(0.42333, abs=1e-5)
-        assert row["detector_model"] == pytest.approx(0.43333, abs=1e-5)
+        assert row["detector_model"] == pytest.approx(0.42667, abs=1e-5)
+        assert row["detector_sim"] == pytest.approx(row["detector_model"], abs=1e-3)
 
 
 def test_a_model_that_never_locks_fails(tmp_path):

@@ -14,13 +14,13 @@ from kaitune.layout import rows
 # ----------------------------------------------------------------------------
 
 # Three groups in order along the rows, the upper row running back from right to left: the
-# PFD flops with their reset path and output buffers, then the window delays and flops, then
-# the lock detector with its clock buffer. The netlist lists the lock detector in synthesis
-# order, so each group is ordered by the nets its cells share, and a cell that comes or goes
-# with the record keeps to its group.
+# PFD flops with their reset path and output buffers, then the window delays, arbiters and
+# flops, then the lock detector with its clock inverter. The netlist lists the lock detector
+# in synthesis order, so each group is ordered by the nets its cells share, and a cell that
+# comes or goes with the record keeps to its group.
 GROUPS = [
     rows.Linked("xtie", "xf[ud]", "xboth", "xr*", "xo[ud]"),
-    rows.Linked("xw*", "xg[ud]"),
+    rows.Linked("xu[rd]", "xw*", "xa[ud]", "xb[ud]", "xi[ud]", "xj[ud]", "xk*", "xg[ud]"),
     rows.Linked("xcb", "xld_*"),
 ]
 

@@ -1,11 +1,11 @@
 // =============================================================================
 // kaitune/logic/lockdet.v    Count of reference periods inside the lock window
 // =============================================================================
-// fup and fdn are the PFD's window flags: up still high one window after the reference
-// edge, dn still high one window after the divider edge. They are sampled after each
-// comparison, before the next reference edge. ld rises at the reference edge that follows
-// the 64th consecutive comparison with both flags low, so 64 whole periods have passed
-// inside the window since the first. One comparison outside clears ld and the count.
+// fup and fdn are the PFD's window flags: up rose more than one window before dn, or dn
+// more than one window before up. clk is the reference inverted, so the flags of each
+// comparison are sampled half a period after it, well away from the edges that set them.
+// ld rises at the falling reference edge after the 64th consecutive comparison with both
+// flags low. One comparison outside clears ld and the count.
 // The first edge after reset only primes the count: the flags then hold their reset value,
 // not a comparison.
 

@@ -18,8 +18,8 @@
 // hold together can leave a pulse on pfd_rstn as short as their skew, which the reset
 // that follows makes harmless.
 //
-// ld comes from the PFD's own count, clocked by the same reference, and is read one edge
-// after it changes.
+// ld comes from the PFD's own count, clocked on the falling reference edge, and is read at
+// the rising edge half a period after it changes.
 
 module pllctrl #(
     parameter integer PRECHARGE = 64,

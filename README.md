@@ -13,7 +13,7 @@ Two commands do all set-up on a fresh machine with the kit in `$PDK_ROOT` (defau
 | `make run`  | creates the venv in `.venv`, sizes the default target (`kaitune size`), builds the netlists and layouts, runs the short benches at tt and prints the figures |
 | `make test` | creates the venv if needed and runs the tests with pytest                                   |
 
-Other targets are `make netlists`, `make layouts` (GDS into `build/gds`, never committed), `make views` (both, whatever is on disk), `make layout-checks` (common centroid, dummies and guard ring of the charge pump's mirrors), `make lock` (outside CI: the whole sign-off with the loop benches, `signoff run signoff/pll.toml -D loops=all`, about three hours on 8 cores), `make loopstep` (outside CI: the locked loop's answer to a reference phase step at tt and slow_hot, which `python3 -m kaitune.proof --write` turns into the loop model's proof record), `make lock-window` (outside CI: the lock detector's window per corner on the extracted PFD) and `make signoff`. `.venv/bin/python -m kaitune run --netlist build/signoff/pll/netlists/vco.spice` repeats the VCO benches on the extracted netlist that a sign-off run leaves.
+Other targets are `make netlists`, `make layouts` (GDS into `build/gds`, never committed), `make views` (both, whatever is on disk), `make layout-checks` (common centroid, dummies and guard ring of the charge pump's mirrors), `make lock` (outside CI: the whole sign-off with the loop benches, `signoff run signoff/pll.toml -D loops=all`, about three hours on 8 cores), `make loopstep` (outside CI: the locked loop's answer to a reference phase step at tt and slow_hot, which `python3 -m kaitune.proof --write` turns into the loop model's proof record), `make lock-window` (outside CI: the lock detector's window at every corner, every crossing and the low-supply points of the lock rows, on the extracted PFD driving the extracted charge pump) and `make signoff`. `.venv/bin/python -m kaitune run --netlist build/signoff/pll/netlists/vco.spice` repeats the VCO benches on the extracted netlist that a sign-off run leaves.
 
 `kaitune size` prints the loop values, the phase margin and bandwidth over every corner and band with the corner of each worst case, the model's lock time per corner and first-order VCO ring currents, and writes `kaitune/records/lpf.toml`. It also compares its first-order KVCO at each corner's calibrated point and its Icp with the calibrate and cp benches on the extracted cells, and prints the loop at those measured values. `kaitune calibrate` picks, per corner, the band code whose 1.2 GHz point lies nearest vctrl = 0.6 V, by transient runs on the schematic or on an extracted netlist (`--netlist`), and prints the band, vctrl, local KVCO and supply current; `--write` writes `kaitune/records/calibration.toml`. `make crossings`, outside CI, runs the shortest bench of every laid-out cell at the crossings of the specification's ranges. `kaitune search cp --trials N --seed S [--cases tt,slow_hot:2026122501-2026122510]` sizes the charge pump's idle-node buffer and amplifier by an optuna study scored on the worst charge mismatch of the `cp_charge` bench over the listed cases, with Icp, the short pulse and the filter node's gate area held as constraints. It keeps the study in `build/search`, resumes it when run again, and writes its record there unless `--write` is given. The device tables that it reads are committed in `kaitune/tables/`, each naming its generator; `.venv/bin/python -m kaitune.devices` rebuilds them in about 8 s of one core, and a test compares them with a fresh sweep.
 
