@@ -380,7 +380,7 @@ Plan step 6 built the ``pll`` top, the first states of its controller and the ``
      - The ring check read vctrl itself, which carries about 45 mV of ripple at the VCO's and the reference's frequencies in a settled loop (44.9 mV over 1.00 to 1.38 us at tt), so a healthy loop that locks after the check is armed could be stopped as ringing.
      - high
      - The ring is judged through an ideal probe of the bench, a buffer and two 3 ns poles, in the script and in the post step alike.
-     - ``tests/test_lock.py``: 60 mV of 1.2 GHz ripple on the mock top ends as a lock with under 5 mV through the probe, and a 100 mV, 3 MHz ring still stops the run. No run of the pll top reached a whole ring window before it locked, so the check was not judged on transistors; over the acquisition before lock the release run of ``doc/datasheet.rst`` section 8.4 read 1 to 5 mV through the probe against 52 to 69 mV on vctrl.
+     - ``tests/test_lock.py``: 60 mV of 1.2 GHz ripple on the mock top ends as a lock with under 5 mV through the probe, and a 100 mV, 3 MHz ring still stops the run. Of the runs of the pll top only the lock run at ss, 1.08 V and -40 C of ``doc/datasheet.rst`` section 8.4 reached a whole ring window before it locked, and read 4.0 mV through the probe; over the acquisition before lock the release run of 2026-12-24 read 1 to 5 mV through the probe against 52 to 69 mV on vctrl.
    * - L2
      - The waves are written only at the end, and the first bench time limit (240 minutes) was below a run to the cap (3.06 us at 80 to 100 core-minutes per microsecond), so a run to the cap would end in a time-out with no figure.
      - high
