@@ -135,7 +135,7 @@ With its supply network the VCO's extracted netlist holds 2,094 resistors, and `
 
 ``cp_charge`` adds 8.7 to 10.5 core-minutes for four corners, more than ``tune`` and ``cp`` together cost before it, because each of its fourteen transients runs 520 ns of the extracted pump with a tight local error. ``tune``, ``cp``, ``cp_charge`` and ``calibrate`` now take about 29 to 36 core-minutes against the plan's 8 for ``tune``, ``cp``, ``droop`` and ``divider``. Cheaper forms were not tried: a shorter settling time than the 500 ns that the review's deck used, or one transient per voltage that carries the four pulses in turn. A whole ``signoff run`` took 35 core-minutes before ``calibrate`` and 45 with it, within the 112 that CI leaves it.
 
-The ``divider``, ``pfd`` and ``pfd_lock`` benches add about 100 core-minutes for four corners, twice what every earlier bench took together. ``pfd`` and ``pfd_lock`` simulate the whole PFD cell, 630 transistors and about 10,000 wire elements, and most of its devices belong to the lock detector's count, which switches on every reference edge. ``divider`` carries the extracted VCO in every run of its sweep, switched off after the first, because the deck of a bench can hold only one circuit. KLU, which the kit's start-up file leaves off, was taken for all three after it gave the same pulse widths as the default solver to 1 fs on one PFD case at slow_hot in a quarter of the time (97 s against 25 s). With these benches a whole ``signoff run`` no longer fits the 112 core-minutes that a 2-core CI machine would leave it. On the 8 cores of this machine it ends well inside the 60 minutes. Looser tolerances for the PFD's cases of 0.5 ns and more saved about 20 % but moved the gain at -10 ps at fast_hot from 1.03 to 1.15, so they were not kept. Cheaper forms not tried are a divider bench whose VCO runs in a bench of its own and fewer transfer cases at large errors. ``pfd_lock`` now runs at the four corners and at 1.08 V, -40 C and 25 C with each corner's transistors and passives, twelve runs with the extracted charge pump as the load, about 146 core-minutes against 40.6 before; on 8 cores that is about 18 minutes more of a whole run's wall time.
+The ``divider``, ``pfd`` and ``pfd_lock`` benches add about 100 core-minutes for four corners, twice what every earlier bench took together. ``pfd`` and ``pfd_lock`` simulate the whole PFD cell, 630 transistors and about 10,000 wire elements, and most of its devices belong to the lock detector's count, which switches on every reference edge. ``divider`` carries the extracted VCO in every run of its sweep, switched off after the first, because the deck of a bench can hold only one circuit. KLU, which the kit's start-up file leaves off, was taken for all three after it gave the same pulse widths as the default solver to 1 fs on one PFD case at slow_hot in a quarter of the time (97 s against 25 s). With these benches a whole ``signoff run`` no longer fits the 112 core-minutes that a 2-core CI machine would leave it. On the 8 cores of this machine it ends well inside the 60 minutes. Looser tolerances for the PFD's cases of 0.5 ns and more saved about 20 % but moved the gain at -10 ps at fast_hot from 1.03 to 1.15, so they were not kept. Cheaper forms not tried are a divider bench whose VCO runs in a bench of its own and fewer transfer cases at large errors. ``pfd_lock`` now runs at the four corners and at 1.08 V, -40 C and 25 C with each corner's transistors and passives, twelve runs with the extracted charge pump as the load, about 146 core-minutes against 40.6 before. The whole ``.ci/run`` on a clean clone with an empty HOME took 32 min 22 s of wall time and 11,541 core-seconds of user time at the commit that added the lock run at ss, 1.08 V and -40 C (2f35257), against 28 min 8 s for the run before the change.
 
 3. Whole loop
 =============
