@@ -22,6 +22,7 @@ import sys
 from pathlib import Path
 
 from kaitune import bench, waves
+from kaitune.pfd import supply
 
 PERIOD = 1 / 150e6
 RAMP = 5e-9
@@ -243,11 +244,6 @@ def window_run(pfd, cp, corners, root=None):
     return results
 
 
-def supply():
-    from kaitune.pfd import supply as signoff_supply
-    return signoff_supply()
-
-
 def main(arguments):
     if arguments[:1] == ["--deck"] and len(arguments) == 1:
         sys.stdout.write(deck())
@@ -263,7 +259,7 @@ def main(arguments):
                     raise ValueError(f"no netlist {path}")
             results = window_run(Path(arguments[1]), Path(arguments[2]), arguments[3:] or list(spec.corners()))
         except (KeyError, ValueError, bench.BenchError) as error:
-            print(f"pfd_lock: {str(error).strip(chr(34) + chr(39))}", file=sys.stderr)
+            print(f"pfd_lock: {error.args[0] if error.args else error}", file=sys.stderr)
             return 1
         for name, result in results.items():
             print(f"{name:<17} window up {result['window_up_ps']:.1f} ps, dn {result['window_dn_ps']:.1f} ps")
